@@ -1,0 +1,135 @@
+comp bench: trim search with cal_seq, then offsets in conversion
+
+* Calibration runs at 1 MHz. From 27 us the clock is 5 MHz and the wrapper finds seven
+* offsets (found word at 1.15, 0.75 and 1.55 V, then words +0, -0, +15, -15 at 1.15 V)
+* by searching an input DAC with 25 uV steps. Each offset is read as v(vhold) - v(ref)
+* just before the strobe that follows its search.
+
+.param tsw=27u
+
+* supplies and references
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+vcomp avdd comp_avdd 0
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 1
+vrh vrefh_s 0 {vrefh}
+rrh vrefh_s vrefh 1
+ibias avdd ibias 10u
+xbias ibias nbias avdd 0 bias
+
+* clock and fire, 1 MHz then 5 MHz
+* Fire rises 10 ns after the falling clock edge and falls 10 ns after the rising one.
+vck1 ck1 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
+vck2 ck2 0 pulse(0 {dvdd} {tsw} 1n 1n 99n 200n)
+vfr1 fr1 0 pulse(0 {dvdd} 510n 1n 1n 499n 1u)
+vfr2 fr2 0 pulse(0 {dvdd} {tsw+110n} 1n 1n 99n 200n)
+bck clk_s 0 v = time < {tsw-100n} ? v(ck1) : v(ck2)
+bfr fire_s 0 v = time < {tsw-100n} ? v(fr1) : v(fr2)
+rck clk_s clk 50
+rfr fire_s fire 50
+vrst rst_s 0 pwl(0 0 2.2u 0 2.201u {dvdd})
+rrst rst_s rst_n 50
+
+* sequencer and wrapper
+.model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
+.model tolevel dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+.model tounit dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/comp_seq.vvp"]
+aadc [clk rst_n raw] [clk_d rst_n_d raw_d] tobits
+* d_cosim maps a vector port MSB first
+aseq [raw_d rst_n_d clk_d] [strobe_d lv1_d lv0_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d cal_b_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d] seq
+alv [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d cal_b_d] [trim0_s trim1_s trim2_s trim3_s trim4_s cal_s cal_b_s] tolevel
+aun [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d lv0_d lv1_d strobe_d done_d] [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 lv0 lv1 strobe done] tounit
+rtrim0 trim0_s trim0 50
+rtrim1 trim1_s trim1 50
+rtrim2 trim2_s trim2 50
+rtrim3 trim3_s trim3 50
+rtrim4 trim4_s trim4 50
+rcal cal_s cal 50
+rcal_b cal_b_s cal_b 50
+
+* input and reference levels
+* The DAC code and level bits are ideal 0/1 V here, so the bench sources are exact.
+blevel lvl 0 v = 1.15 - 0.4*v(lv0) + 0.4*v(lv1)
+bvin vin_s 0 v = v(lvl) + 25e-6*(1*v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) - 2048)
+rvin vin_s vhold 500
+xch vhold 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+bref ref_s 0 v = v(lvl)
+* a coarse tap's Thevenin resistance
+rref ref_s ref 1.2k
+
+* device under test
+xdut vhold ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias comp_avdd 0 vrefh comparator
+
+* SR latch
+xset outn qb 0 0 dvdd dvdd raw sky130_fd_sc_hd__nand2_1
+xrst outp raw 0 0 dvdd dvdd qb sky130_fd_sc_hd__nand2_1
+
+* Tight tolerances are needed. The latch resolves a few mV at the preamp output, and at the
+* default reltol the integration error moved its threshold by tens of mV.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+.control
+set num_threads=1
+save dvdd vhold ref raw strobe fire clk trim0 trim1 trim2 trim3 trim4 cal done outp outn i(vcomp)
+tran 2n 55u
+let dif = v(vhold) - v(ref)
+meas tran ts1 when v(strobe)=0.5 rise=1
+let tm1 = ts1 - 60n
+meas tran off1 find dif at=$&tm1
+meas tran ts2 when v(strobe)=0.5 rise=2
+let tm2 = ts2 - 60n
+meas tran off2 find dif at=$&tm2
+meas tran ts3 when v(strobe)=0.5 rise=3
+let tm3 = ts3 - 60n
+meas tran off3 find dif at=$&tm3
+meas tran ts4 when v(strobe)=0.5 rise=4
+let tm4 = ts4 - 60n
+meas tran off4 find dif at=$&tm4
+meas tran ts5 when v(strobe)=0.5 rise=5
+let tm5 = ts5 - 60n
+meas tran off5 find dif at=$&tm5
+meas tran ts6 when v(strobe)=0.5 rise=6
+let tm6 = ts6 - 60n
+meas tran off6 find dif at=$&tm6
+meas tran ts7 when v(strobe)=0.5 rise=7
+let tm7 = ts7 - 60n
+meas tran off7 find dif at=$&tm7
+meas tran tr4 find v(trim4) at=$&tm1
+meas tran tr3 find v(trim3) at=$&tm1
+meas tran tr2 find v(trim2) at=$&tm1
+meas tran tr1 find v(trim1) at=$&tm1
+meas tran tr0 find v(trim0) at=$&tm1
+meas tran vhigh find v(dvdd) at=1u
+meas tran icomp avg i(vcomp) from=10u to=20u
+
+* figures
+let o1 = off1*1000
+let o2 = off2*1000
+let o3 = off3*1000
+let o4 = off4*1000
+let o5 = off5*1000
+let o6 = off6*1000
+let o7 = off7*1000
+let r12 = (abs(o1) + abs(o2) + abs(abs(o1) - abs(o2)))/2
+let residual_mv = (r12 + abs(o3) + abs(r12 - abs(o3)))/2
+let raw_offset_mv = (o4 + o5)/2
+let trim_pos_mv = o6 - raw_offset_mv
+let trim_neg_mv = raw_offset_mv - o7
+let step_mv = (trim_pos_mv + trim_neg_mv)/31
+let magnitude = (tr3 gt vhigh/2)*8 + (tr2 gt vhigh/2)*4 + (tr1 gt vhigh/2)*2 + (tr0 gt vhigh/2)
+let trim_word = (2*(tr4 gt vhigh/2) - 1)*magnitude
+let current_ua = icomp*1e6
+echo "residual_mv = $&residual_mv"
+echo "trim_pos_mv = $&trim_pos_mv"
+echo "trim_neg_mv = $&trim_neg_mv"
+echo "step_mv = $&step_mv"
+echo "raw_offset_mv = $&raw_offset_mv"
+echo "trim_word = $&trim_word"
+echo "offset_0p75_mv = $&o2"
+echo "offset_1p15_mv = $&o1"
+echo "offset_1p55_mv = $&o3"
+echo "current_ua = $&current_ua"
+.endc
+.end

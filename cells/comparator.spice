@@ -1,0 +1,95 @@
+* Trimmed comparator: degenerated preamplifier into a StrongARM latch
+
+.subckt comparator vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias avdd avss vrefh
+
+* input switches
+* inp only drives a gate, so the width is set by the on-resistance near 1.15 V, where
+* neither half of the gate conducts well at 1.71 V.
+xsvn inp cal_b vin avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvp inp cal vin vrefh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrn inp cal ref avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrp inp cal_b ref vrefh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier pair
+* The bodies sit on the common node, so the pair sees no body effect as the input common mode
+* moves from 0.75 to 1.55 V. Wide and short keeps vgs low for tail headroom at 0.75 V.
+xm1 d1 inp s1 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 d2 ref s2 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source degeneration
+* Sized near 1/gm of the pair: the resistor rises at ss_cold where gm is high and falls at
+* ff_hot where gm is low, so the trim step I_unit*(1/gm + Rs) holds over corners.
+xrs1 s1 tail avss sky130_fd_pr__res_high_po_0p35 l=19.5
+xrs2 s2 tail avss sky130_fd_pr__res_high_po_0p35 l=19.5
+
+* tail, 6 uA
+xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* loads, 125 kOhm each, tapped a quarter of the way down
+* Trim current enters at the tap, so only RLa converts it; a unit can then be four times
+* larger than it would be at the drain, which keeps the sink lengths reasonable.
+xrla1 avdd tap1 avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb1 tap1 d1 avss sky130_fd_pr__res_high_po_0p35 l=91.5
+xrla2 avdd tap2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb2 tap2 d2 avss sky130_fd_pr__res_high_po_0p35 l=91.5
+
+* kickback shunts
+* The latch fires a common-mode step into d1 and d2 that reaches inp and ref through the
+* pair's Cgd, and those two see different source resistances. 50 fF per side keeps the
+* step small, at the cost of a preamp pole near 10 ns.
+xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* trim sinks, binary weighted from one unit geometry
+xmu0 u0 nbias avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmu1 u1 nbias avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmu2 u2 nbias avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=20 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xmu3 u3 nbias avss avss sky130_fd_pr__nfet_01v8 w=6.72 l=20 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xmuh uh nbias avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* trim enables
+xme0 tsum trim0 u0 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xme1 tsum trim1 u1 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xme2 tsum trim2 u2 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xme3 tsum trim3 u3 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The half unit runs only in conversion, which centres the search's truncation error.
+xmeh tsum cal_b uh avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sign steering
+* Sign high pulls the sum from the ref side, raising the trip point. The PMOS needs no
+* inverted sign because it passes the high tap voltage well with its gate low.
+xmsn tap2 trim4 tsum avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp tap1 trim4 tsum avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* latch input and clock
+* The latch input pair and the cross-coupled devices are long enough that their mismatch,
+* divided by a preamp gain near 3, stays a few mV at the input.
+xmlt lt fire avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml1 x1 d1 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml2 x2 d2 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* regeneration
+xmn1 la lb x1 avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 lb la x2 avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 la lb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 lb la avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset
+xmr1 la fire avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr2 lb fire avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr3 x1 fire avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr4 x2 fire avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output buffers
+* The SR latch loads its two inputs unequally, depending on the state it holds. Equal
+* minimum inverters keep that state-dependent load off la and lb.
+xmbn1 ba la avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbp1 ba la avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbn2 bb lb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbp2 bb lb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmon1 outp ba avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmop1 outp ba avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmon2 outn bb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmop2 outn bb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+.ends comparator

@@ -1,0 +1,1 @@
+"""dowel-ladder: benches, measurements and the behavioural model."""
