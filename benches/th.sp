@@ -27,7 +27,9 @@ rvin vin_s vin 1k
 
 xdut vin vhold trk trk_b avdd avss vrefh th
 
-* comparator inputs, 30 x 20 fF, estimated until the comparator cell exists
+* next stage, 30 comparator inputs as 20 fF each
+* We keep the estimate because 30 real comparators make the run 70 times longer. With them
+* the pedestal figures moved by less than 0.01 mV at tt.
 cload vhold avss 0.6p
 
 * 20 uA drawn from vhold late in the last track phase

@@ -48,9 +48,9 @@ def deck(plan, header, netlist, kit, minutes):
         f"vripple avdd_ripple avdd_src {pwl_text(plan.ripple_pwl())}",
     ]
     control = [
-        "* The latches resolve a few mV behind the preamplifiers; at the default reltol the",
-        "* integration error moved their thresholds by tens of mV.",
-        ".option reltol=1e-5 vntol=1e-8 abstol=1e-14",
+        "* Gear integration keeps the latch thresholds within about 0.2 mV of the tight-tolerance",
+        "* result in the comp bench, at a fraction of the cost of reltol=1e-5.",
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "set filetype=binary",

@@ -46,7 +46,7 @@ With the 30 real comparators on the taps, the charge a segment switch draws when
 does not stay at t_k. It spreads over every tap, because each tap carries the tap-side
 capacitance of its two large switches, and it decays with the slowest mode of the ladder,
 about 100 ns at R_S = 5 kOhm. At tt the fine taps were still 1.0 mV off at 440 ns. Lowering
-R_S to 4.0 kOhm (R_F = 202 R_S) kept the switch sizes within 1% of R_S and brought this to
+R_S to 4.0 kOhm (R_F = 202 R_S) kept the switches within 1% of R_S and brought this to
 0.36 mV with the other settings unchanged.
 
 String-side dummies were not used
@@ -55,33 +55,45 @@ String-side dummies were not used
 A dummy on f0 or f16 for each segment switch is on whenever its own segment is not selected,
 so fifteen dummy channels sit on each string end during every conversion. For half-size
 dummies of the lvt pfets that is about 4 pF per end, which would slow the recovery more than
-the cancelled charge helps. The precharge pfet stays the only charge compensation.
+the cancelled charge helps. We rejected them on that estimate without simulating them.
 
 Floating string ends leak into the coarse taps
 ----------------------------------------------
 
-When pre falls, the precharge pfet lifts the floating string ends by 200 to 300 mV. With vin
-near vrefh the ends rose to about 1.8 V, above the gates of the off segment pfets, and the
-wide lvt pfets of t4..t7 leaked into their taps. The coarse taps were 61 mV off at tt and
-212 mV off at ff_hot exactly when the coarse comparators decide. Regular-Vt pfets (L = 0.15)
-on t10..t16 carry about a fifth of the channel charge for the same resistance, so the
-precharge pfet could shrink from 240 to 210 um. This is still 23 mV at tt. A 120 um
-precharge pfet removed it at tt (0.3 mV) but left 48 mV at ff_hot and pushed the fine taps
-to 0.8 mV at 440 ns. Not solved. The coarse kick and the charge balance pull the precharge
-size in opposite directions.
+When pre falls, the 240 um precharge pfet lifted the floating string ends by 200 to 300 mV.
+With vin near vrefh the ends rose to about 1.8 V, level with the gates of the off segment
+pfets, and the wide lvt pfets of t4..t7 leaked into their taps. The coarse taps were 61 mV
+off at tt and 212 mV off at ff_hot (vin at 1.525 V), exactly when the coarse comparators
+decide. The precharge pfet is now 105 um, so the ends rise less. The charge it no longer
+supplies now comes from long nfets in the t4..t10 switches and from regular-Vt pfets on
+t10..t16, which draw less charge. The kick is now 0.1 mV at tt and ss_cold. At ff_hot it is
+still tens of mV for inputs in the top two segments, because the lvt leakage at 85 C is
+larger.
 
 Charge balance depends on the segment level
 -------------------------------------------
 
 The precharge pfet releases more charge the higher vin is, while the segment switches draw
-the most charge around 1.0 V, where they are widest. Segments t4..t8 end under-compensated
-(fine taps low by up to 0.5 mV at 440 ns) and t10..t12 over-compensated (up to 0.35 mV
-high), at every corner.
+the most charge around 1.0 V, where they are widest. With the precharge pfet alone, segments
+t4..t8 ended under-compensated (fine taps low by up to 0.5 mV at 440 ns) and t10..t12
+over-compensated (up to 0.35 mV high). The long nfets were sized per tap to flatten this.
+The sizing is sensitive: a 0.1 change in the nfet width ratio moves the error of a segment
+by about 0.3 mV, and the nfet channel is weaker at ss_cold than at tt.
 
-Smaller track-and-hold switch
------------------------------
+Top-of-segment precharge still settles slowly
+---------------------------------------------
 
-Halving the switch to about 1 kOhm (settling is still 0.23 mV at 200 ns at ss_cold) with
-0.7 dummies gave a signal-dependent pedestal of 0.37, 0.22 and 0.48 mV at tt, ss_cold and
-ff_hot, against 0.3 mV. The pedestal is not monotonic in the input, so a single dummy ratio
-cannot null it at every corner.
+When vin sits at the top of its segment, f0 starts 50 mV above t_k while f16 is already at
+t_k+1. This charge does not cancel between the two ends. It spreads over the ladder like
+the switch charge does, and the fine taps are still 0.5 mV (tt) to 0.9 mV (ss_cold) off at
+440 ns in this case. Only a smaller capacitance on the string ends would help, and the long
+nfets added to it. Not solved.
+
+Track-and-hold pedestal
+-----------------------
+
+With the 500 Ohm switch the signal-dependent pedestal was 0.4 to 0.75 mV, whatever the
+dummy ratio. Halving the switch to about 1 kOhm halves the channel charge. It still settles
+to 0.23 mV in 200 ns at ss_cold. The best dummy ratio then moved back down to 0.55. With
+0.7 dummies the pedestal was 0.37, 0.22 and 0.48 mV at tt, ss_cold and ff_hot, and with
+0.55 dummies it is 0.20, 0.05 and 0.17 mV.
