@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+# one ngspice a core, at most eight: six whole-converter runs and two block runs at once
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 VVP := build/cosim/cal_seq.vvp build/cosim/comp_seq.vvp
 
 .PHONY: all cosim core sim check test signoff clean
@@ -32,7 +34,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/adc.toml -j 6
+	signoff run signoff/adc.toml -j $(JOBS)
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 check: all test signoff
 

@@ -48,9 +48,9 @@ def deck(plan, header, netlist, kit, minutes):
         f"vripple avdd_ripple avdd_src {pwl_text(plan.ripple_pwl())}",
     ]
     control = [
-        "* Gear integration keeps the latch thresholds within about 0.2 mV of the tight-tolerance",
-        "* result in the comp bench, at a fraction of the cost of reltol=1e-5.",
-        ".option method=gear",
+        "* XSPICE bridges make ngspice cut trtol from 7 to 1, which took four times the time points.",
+        "* xtrtol=2 halves that cost; at 4 and above the latch decisions of the comp bench go wrong.",
+        ".options klu xtrtol=2",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -147,7 +147,7 @@ def main():
     folder = Path(environment("DIR"))
     vdd = float(environment("VDD"))
     plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")))
-    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "40"))
+    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "105"))
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     text = deck(plan, environment("HEADER"), environment("NETLIST"), kit, minutes)
     log_text = run_ngspice(folder, text, minutes)

@@ -39,9 +39,9 @@ class Plan:
     fast_period: float = 0.5e-6
     reset_cycles: int = 3
     # A second reset lands mid-search while sel_en is high, and calibration then restarts.
-    rearm_cycle: int = 12
+    rearm_cycle: int = 6
     rearm_cycles: int = 2
-    start_cycle: int = 40          # first cycle whose track window carries a level
+    start_cycle: int = 33          # first cycle whose track window carries a level
     ripple_vpp: float = 0.05
     ripple_hz: float = 16e6
     ripple_lead: float = 2e-9       # a ripple edge this long before each rising clock edge

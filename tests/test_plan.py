@@ -29,8 +29,8 @@ def test_consecutive_levels_move_far():
 def test_samples_follow_the_decision_edge():
     plan = Plan(0.75, 1.55, 1.8)
     first = plan.conversions[0]
-    assert first.apply == pytest.approx(40e-6 + 50e-9)
-    assert first.sample == pytest.approx(41.6e-6)
+    assert first.apply == pytest.approx(33e-6 + 50e-9)
+    assert first.sample == pytest.approx(34.6e-6)
     fast = [c for c in plan.conversions if c.phase == "levels_2m"]
     assert fast[1].sample - fast[0].sample == pytest.approx(0.5e-6)
     assert [c.phase for c in plan.conversions].count("ripple") == 16

@@ -19,3 +19,20 @@ lines). ngspice 45 accepts a subcircuit with 100 or more ports without a message
 its nets unconnected inside: a test with a clkgen behind 95 ports worked and behind 99 ports
 did not. cells/adc_core.spice is now a netlist included at the top level of the deck, and
 its ports are plain nets. The leaf blocks all stay under 100 ports (coarse_enc has 90).
+
+Whole-converter run far too slow
+--------------------------------
+
+The first working whole-converter deck took 8 minutes of transient for the first 8 us, so a
+100 us run would have taken about two hours. ngspice prints "Reducing trtol to 1 for xspice
+'A' devices" when a deck holds bridges or d_cosim, and with trtol at 1 the truncation error
+control took far more time points than with the default 7 (9270 against 3303 accepted
+points, 57000 against 22000 iterations for the same 8 us). KLU alone saved a third of the
+time per iteration.
+
+Putting trtol back to 7 (``.options xtrtol=7``) broke the comparators. In the comp bench the
+residual offset over ten samples at tt went from 0.1 to 0.6 mV to 28 to 33 mV, because the
+latch decision then depends on the step the integrator happens to take at the firing edge.
+A sweep of four samples each gave 0.2 to 0.6 mV at xtrtol=2, 0.1 to 0.7 mV at 3 and 3 to
+10 mV at 4. The deck uses ``.options klu xtrtol=2``, which keeps a wide margin from that
+edge. Tight tolerances (reltol=1e-5) ran past 40 minutes and are not used.
