@@ -44,7 +44,9 @@ review of the same plan found one more case, listed after the first eight.
      - erodes margin, breaks break-before-make
      - cal is retimed inside coarse_enc on the falling edge of sel_en, and every select line is
        gated by sel_en.
-     - Short reset-during-calibration run (see below).
+     - The adc bench asserts reset in the middle of the search while sel_en is high, lets the
+       search restart and end, and prints overlap_ns, the longest time two select lines are
+       high together. No run of it has finished yet, so no figure is recorded.
    * - When the string connects, the fine preamplifiers take charge from vhold; with 2.3 pF that
        is 1.3 to 1.9 mV a level.
      - blocks levels32 and model_agreement

@@ -147,7 +147,7 @@ def main():
     folder = Path(environment("DIR"))
     vdd = float(environment("VDD"))
     plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")))
-    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "105"))
+    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "45"))
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     text = deck(plan, environment("HEADER"), environment("NETLIST"), kit, minutes)
     log_text = run_ngspice(folder, text, minutes)

@@ -36,3 +36,12 @@ latch decision then depends on the step the integrator happens to take at the fi
 A sweep of four samples each gave 0.2 to 0.6 mV at xtrtol=2, 0.1 to 0.7 mV at 3 and 3 to
 10 mV at 4. The deck uses ``.options klu xtrtol=2``, which keeps a wide margin from that
 edge. Tight tolerances (reltol=1e-5) ran past 40 minutes and are not used.
+
+Operating point lost under mismatch
+-----------------------------------
+
+In the CI run of commit efe9371 the tt sample 2 run of the whole converter stopped before the
+transient with "Transient op failed, timestep too small", while the other five runs started.
+With the same deck and seed, dropping KLU let the transient operating point converge, and so
+did KLU with ``rshunt=1e12``; without KLU and with rshunt, true gmin stepping converged. Each
+trial took 3 to 4 minutes for the operating point alone. The deck does not carry the fix yet.

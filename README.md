@@ -29,7 +29,46 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and was made by the
+clean-clone CI run of commit efe9371 (`signoff run signoff/adc.toml -j 8`, 2026-12-23).
+Offsets are after trim. A row not met, and every part not built yet, stands in
+signoff/pending with its reason.
+
+| Row | Limit | Result (worst over corners and samples) | Source |
+|---|---|---|---|
+| offset_residual | at most 1.2 mV | 1.08 mV (ss_cold sample 8); tt 0.67, ff_hot 0.52 | comp bench, 10 samples a corner |
+| offset_residual_stretch | at most 0.6 mV | 1.08 mV, not met (stretch) | comp bench |
+| trim_range_pos | at least 15 mV | 16.4 mV (ff_hot) | comp bench |
+| trim_range_neg | at least 15 mV | 16.6 mV (ff_hot) | comp bench |
+| trim step | 1.0 to 1.25 mV (plan) | 1.07 (ff_hot) to 1.19 mV (ss_cold) | comp bench, step_mv |
+| ladder_switch | at most 1 % | 0.95 % (ss_cold) | ladder bench |
+| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.86 mV (ss_cold), not met | ladder bench, settle_440ns_mv |
+| levels32_tt, levels32, ripple16, cal_cycles, power | see the limits | not measured | adc bench: the whole-converter run did not finish in CI |
+
+The whole-converter bench (dowel/adcbench.py around benches/adc.sp) runs reset, a second reset
+in the middle of the search, calibration, the 32 levels, the 16 rippled levels and the 32 levels
+at 2 MS/s in one 99.5 us transient. No run of it has finished yet, so no code, power or
+calibration figure of the transistors exists. The sequencer alone, in Icarus, raises done 21
+cycles after reset release.
+
+The raw offset before trim spread over about +-5 mV at tt (10 samples), inside the 16.4 mV trim
+range. The MOSFET count of the core is 2523 (30 comparators of 38, 1310 in the logic cells, 68
+in the ladder, 4 in the T/H and 1 in the bias), 23 over the plan's 2500.
+
+## Simulation cost
+
+| Run | Real time | Memory |
+|---|---|---|
+| comp bench, one sample | 25 to 35 s | 0.2 GB |
+| ladder bench | 75 to 95 s | 0.9 GB |
+| adc bench, whole converter, one sample | more than 90 minutes (still running at 92 minutes in the CI run above; CI stops it at 45) | 1.8 GB |
+| CI, clean clone, `signoff run -j 8` with the adc bench stopped at 45 minutes | about 60 minutes expected | 11 GB at most |
+
+The whole-converter transient costs about 6 Newton iterations a time point at 8 ms an
+iteration. The deck sets `.options klu xtrtol=2`, the fastest setting that keeps the
+comparators' decisions right (doc/failures/integration.rst). Making this run fit CI is the
+first open item of the project.
+
 
 ## Layout of the repository
 
