@@ -61,8 +61,8 @@ in the ladder, 4 in the T/H and 1 in the bias), 23 over the plan's 2500.
 |---|---|---|
 | comp bench, one sample | 25 to 35 s | 0.2 GB |
 | ladder bench | 75 to 95 s | 0.9 GB |
-| adc bench, whole converter, one sample | more than 90 minutes (still running at 92 minutes in the CI run above; CI stops it at 45) | 1.8 GB |
-| CI, clean clone, `signoff run -j 8` with the adc bench stopped at 45 minutes | about 60 minutes expected | 11 GB at most |
+| adc bench, whole converter, one sample | more than 90 minutes (stopped at 105 minutes in the CI run above without finishing; CI now stops it at 45) | 1.8 GB |
+| CI, clean clone, `signoff run -j 8`, adc bench stopped at 105 minutes | 110 minutes (verdict FAIL: the adc rows were not yet listed as open) | 11 GB at most |
 
 The whole-converter transient costs about 6 Newton iterations a time point at 8 ms an
 iteration. The deck sets `.options klu xtrtol=2`, the fastest setting that keeps the
