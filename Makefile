@@ -5,8 +5,11 @@ CORNER ?= tt
 # one ngspice a core, at most eight: six whole-converter runs and two block runs at once
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 VVP := build/cosim/cal_seq.vvp build/cosim/comp_seq.vvp
+ADC_RUNS := build/signoff/adc.sim.adc/spec/adc
+# the tight reference that a simulator setting of the adc bench is checked against
+REFERENCE_OPTIONS := klu xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core sim check test signoff clean
+.PHONY: all cosim core sim fast rearm setting-check check test signoff clean
 
 all: cosim core
 
@@ -25,10 +28,30 @@ core: cells/adc_core.spice
 cells/adc_core.spice: tools/make_core.py
 	$(PYTHON) tools/make_core.py $@
 
-# whole converter at one corner, codes and figures printed
+# whole converter at one corner, both mismatch samples, codes and figures printed
 sim: all
 	signoff sim signoff/adc.toml adc --corner $(CORNER)
-	@cat build/signoff/adc.sim.adc/spec/adc/$(CORNER)/command.log
+	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+
+# the 32 levels at 2 MS/s after calibration, for the stretch row levels32_2msps
+fast: all
+	ADC_BENCH_RUN=fast signoff sim signoff/adc.toml adc --corner $(CORNER)
+	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+
+# reset asserted in the middle of the search: overlap_ns must stay 0
+rearm: all
+	ADC_BENCH_RUN=rearm signoff sim signoff/adc.toml adc --corner $(CORNER)
+	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+
+# calibration at the adc bench's setting against the tight reference, words within one step
+setting-check: all
+	rm -rf build/setting
+	ADC_BENCH_RUN=calibration signoff sim signoff/adc.toml adc --corner $(CORNER)
+	mkdir -p build/setting && cp -r $(ADC_RUNS) build/setting/candidate
+	ADC_BENCH_RUN=calibration ADC_BENCH_OPTIONS="$(REFERENCE_OPTIONS)" ADC_BENCH_MINUTES=120 \
+		signoff sim signoff/adc.toml adc --corner $(CORNER)
+	cp -r $(ADC_RUNS) build/setting/reference
+	$(PYTHON) -m dowel.settingcheck build/setting/reference build/setting/candidate
 
 test:
 	$(PYTHON) -m pytest -q tests

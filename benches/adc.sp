@@ -1,22 +1,25 @@
 dowel-ladder whole converter
 * Circuit part of the adc bench. dowel/adcbench.py adds the stimulus sources
-* (vclk_src, vin_src, vrst_src, vripple) and the control block.
+* (vclk_src, vin_src, vrst_src, vripple), the ramp time and the control block.
 
 * supplies and references through 1 ohm
-vavdd avdd_src 0 {vdd}
+* Everything rises from zero at power-up, so the operating point at time zero is the
+* unpowered circuit. Solved with the supplies up, the latches and the delay line loop
+* have metastable solutions that Newton found (all logic near 0.7 V, 0.3 A from dvdd).
+vavdd avdd_src 0 pwl(0 0 {ramp} {vdd})
 ravdd avdd_ripple avdd 1
-vdvdd dvdd_src 0 {dvdd}
+vdvdd dvdd_src 0 pwl(0 0 {ramp} {dvdd})
 rdvdd dvdd_src dvdd 1
-vrefh_src vrefh_src_node 0 {vrefh}
+vrefh_src vrefh_src_node 0 pwl(0 0 {ramp} {vrefh})
 rrefh vrefh_src_node vrefh 1
-vrefl_src vrefl_src_node 0 {vrefl}
+vrefl_src vrefl_src_node 0 pwl(0 0 {ramp} {vrefl})
 rrefl vrefl_src_node vrefl 1
 
 * core
 .include ../cells/adc_core.spice
 
 * bench bias current
-ibias_src avdd ibias 10u
+ibias_src avdd ibias pwl(0 0 {ramp} 10u)
 
 * input through 1 kOhm, clock through 50 Ohm
 rin vin_src vin 1k

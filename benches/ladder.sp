@@ -3,8 +3,9 @@ ladder bench: every segment from a precharged string
 * Each 1470 ns window holds pre high for 460 ns (a track phase at 1 MS/s), then one sel_k
 * for 1000 ns after a 10 ns gap. The precharge level is the middle of segment k in windows
 * 0..15 and the top of segment 7 in window 16. Fine taps are compared at 200 ns and 440 ns
-* after sel_k rises with their value at 900 ns. The coarse taps are read 5 ns after pre
-* falls, where the coarse comparators decide, against their undisturbed level in window 0.
+* after sel_k rises with their value at 900 ns. The coarse taps are read 3, 4 and 5 ns after
+* pre falls, where the coarse comparators decide at the three corners, against their
+* undisturbed level in window 0.
 
 * supplies and references
 vavdd avdd_s 0 {vdd}
@@ -265,12 +266,16 @@ let kick = 0
 let i0 = floor((tconn - 5n) / 1n + 0.5)
 let w = 1
 while w < 18
-  let ik = floor((w * tw + tconn - 5n) / 1n + 0.5)
-  let k = 1
-  while k < 16
-    let vt = v(t$&k)
-    let kick = max(kick, abs(vt[ik] - vt[i0]))
-    let k = k + 1
+  let read = 5
+  while read < 8
+    let ik = floor((w * tw + tconn - read * 1n) / 1n + 0.5)
+    let k = 1
+    while k < 16
+      let vt = v(t$&k)
+      let kick = max(kick, abs(vt[ik] - vt[i0]))
+      let k = k + 1
+    end
+    let read = read + 1
   end
   let w = w + 1
 end

@@ -44,9 +44,11 @@ review of the same plan found one more case, listed after the first eight.
      - erodes margin, breaks break-before-make
      - cal is retimed inside coarse_enc on the falling edge of sel_en, and every select line is
        gated by sel_en.
-     - The adc bench asserts reset in the middle of the search while sel_en is high, lets the
-       search restart and end, and prints overlap_ns, the longest time two select lines are
-       high together. No run of it has finished yet, so no figure is recorded.
+     - ``make rearm`` asserts reset again in the middle of the search while sel_en is high,
+       lets the search restart and end, converts four levels and prints overlap_ns, the longest
+       time two select lines are high together. At tt, samples 1 and 2 (schematic, xtrtol 2) it
+       was 0 ns, and calibration ended 21.8 cycles after the second release. Every locked adc
+       run prints overlap_ns over the end of calibration too.
    * - When the string connects, the fine preamplifiers take charge from vhold; with 2.3 pF that
        is 1.3 to 1.9 mV a level.
      - blocks levels32 and model_agreement
@@ -70,3 +72,72 @@ review of the same plan found one more case, listed after the first eight.
        drift as terms that act on the fine thresholds only, and is to be run on schematic
        parameters before the comparator is drawn.
      - pending: model (dnl row).
+
+Review of the shorter delay line
+--------------------------------
+
+The whole-converter run took 108 minutes, so clkgen's delay line was halved from 20 to 10
+cells, which halves the time points after each clock edge (doc/simulation_cost.rst). The
+whole-converter bench also starts from zero supplies now, and the 2 MS/s pass and the reset
+during calibration left the locked run for make targets. One reviewer who had no part in the
+change read the specification, the plan, the changed cells and the logic testbench, ran short
+simulations of the blocks at the three corners in a folder of its own, and worked the rest by
+hand. It reported six cases. Timing below is from benches/logic.sp at trtol 2 with the fixes in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The coarse comparators fire 3.5 to 4.6 ns after trk falls, inside the preamplifier's 6 to
+       9 ns pole. On a 97 kHz near-full-scale sine at its steepest slope the coarse decision
+       lags the held value by 1.0 to 1.9 mV (0.6 to 1.4 mV with 20 cells). At ss_cold a level
+       1.0 mV above t8 on a rising slope read as 127 instead of 128.
+     - erodes margin (0.15 dB of SNDR in the reviewer's model)
+     - Kept. DC levels are not affected. The model takes a coarse sampling skew of 4 to 8 ns
+       as a term of its own.
+     - pending: model (sndr row)
+   * - Coarse delay, register clock, sel_en fall and track start all left the plan's windows
+       (5 to 30, 5 to 20 and 10 to 40 ns).
+     - none for a row
+     - Windows revised: fire_c 4.0 to 5.4 ns after the falling edge, reg_clk 4.9 to 6.9 ns,
+       sel_en falls 6.0 to 8.2 ns, trk rises 6.9 to 9.7 ns after the rising edge.
+     - logic bench figures at every corner
+   * - Only 1.7 to 2.3 ns from the coarse code to sel_en, and 2.0 to 2.7 ns from the fine code
+       to reg_clk, with stand-in comparators that decide faster than the real ones at ss_cold
+       (1.2 to 1.6 ns). A coarse input within a fraction of a uV of a tap could still be moving
+       when sel_en rises, in about 5e-6 of conversions of a full-scale sine.
+     - erodes margin (break-before-make of the segments)
+     - sel_en now waits three more cells after late, and reg_clk rises when d4 falls on the
+       second pass (1.4 line delays). sel_setup is 3.4, 3.3 and 2.6 ns and reg_setup 4.4, 4.7
+       and 3.4 ns at tt, ss_cold and ff_hot.
+     - logic bench sel_setup_ns and reg_setup_ns
+   * - The ladder testbench read the coarse-tap kick 5 ns after pre falls, while the decision
+       now comes 3.4 to 4.8 ns after it.
+     - erodes margin (about 0.2 mV)
+     - The bench takes the largest kick 3, 4 and 5 ns after pre falls (14.2 mV at ff_hot).
+     - ladder bench coarse_kick_mv; pending ladder_coarse_kick
+   * - The adc bench treated ngspice's note "Starting dynamic gmin stepping" as a failed
+       operating point, and the unpowered operating point always takes gmin stepping.
+     - blocked every adc row
+     - The bench fails only on a failed stepping or a transient operating point.
+     - tests/test_adcbench.py
+   * - ``delete all`` after the first stop of the run also removed the later stops, so the cost
+       of the ripple phase was counted with the levels.
+     - none for a row
+     - Each stop is set after the one before has fired.
+     - tests/test_adcbench.py
+
+The reviewer also found these to hold: the segment pfets are off before the precharge turns
+on (sel_b at 1.45 to 1.62 V when pre_b crosses half supply), the pedestal seen by the coarse
+comparators differs from the fine comparators' by 0.05 mV, vhold moves 0.01 mV from fire_c to
+the end of hold, the fine decision ends by 2.4 ns, the cal retiming flip-flop takes cal well
+before sel_en falls, every window gains about 7 ns at 2 MS/s, and the power-up sequence reaches
+the first conversion with no code error or overlap.
+
+Note that the logic testbench at ngspice's default trtol of 7 left two output flip-flops in
+their old state at ss_cold with the new register clock. At trtol 2, the converter's own setting,
+it gives no code error at any corner, so the testbench now runs at trtol 2.

@@ -1,7 +1,7 @@
 """The adc bench: the whole converter in ngspice, then its figures.
 
 Run by signoff as a command bench at one corner and sample. It writes its deck, log and raw file in
-$SIGNOFF_DIR and prints 'name = number' lines.
+$SIGNOFF_DIR and prints 'name = number' lines. ADC_BENCH_RUN picks the run (dowel.plan.KINDS).
 """
 
 import os
@@ -18,9 +18,16 @@ from dowel.plan import Plan, pwl_text
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SAVED = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)", "v(cal_int)",
-         "v(vhold)", "v(t8)", "v(clk)",
+         "v(vhold)", "v(t8)", "v(f8)", "v(clk)",
          *(f"v(sel{k})" for k in range(16)), "i(vavdd)", "i(vdvdd)", "i(vrefh_src)", "i(vrefl_src)"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
+# A failed operating point silently becomes a transient one that leaves latches metastable. The supplies start
+# from zero, so this should never happen; gmin stepping that completes is a converged operating point.
+FALLBACK = re.compile(r"stepping failed|transient op", re.I)
+
+# Proven against a trtol 1, reltol 1e-4 run of the converter's own calibration (doc/simulation_cost.rst).
+OPTIONS = "klu xtrtol=2 bypass=1"
+TMAX = "50n"
 
 
 class BenchError(RuntimeError):
@@ -40,27 +47,36 @@ def circuit_text():
     return "\n".join(core if line.startswith(".include ../cells/adc_core.spice") else line for line in lines)
 
 
-def deck(plan, header, netlist, kit, minutes):
+def control_lines(plan, options, tmax):
+    """The transient, stopped at each phase boundary to print what the phase cost."""
+    bounds = plan.phase_bounds()
+    lines = [f".options {options}", ".control", "set num_threads=1", "set filetype=binary",
+             "save " + " ".join(SAVED)]
+    # 'delete all' also drops stops still to come, so each stop is set once the one before has fired
+    if len(bounds) > 1:
+        lines.append(f"stop when time > {bounds[0][2]:.9g}")
+    lines.append(f"tran 1n {plan.stop:.9g} 0 {tmax}")
+    for index, (name, _, _) in enumerate(bounds[:-1]):
+        lines += [f"echo phase {name} ends", "rusage time traniter accept rejected", "delete all"]
+        if index + 1 < len(bounds) - 1:
+            lines.append(f"stop when time > {bounds[index + 1][2]:.9g}")
+        lines.append("resume")
+    lines += [f"echo phase {bounds[-1][0]} ends", "rusage time traniter accept rejected",
+              "write adc.raw " + " ".join(SAVED), ".endc"]
+    return lines
+
+
+def deck(plan, header, netlist, kit, minutes, options=OPTIONS, tmax=TMAX):
     stimulus = [
         f"vclk_src clk_src 0 {pwl_text(plan.clock_pwl())}",
         f"vrst_src rst_n 0 {pwl_text(plan.reset_pwl())}",
         f"vin_src vin_src 0 {pwl_text(plan.input_pwl())}",
         f"vripple avdd_ripple avdd_src {pwl_text(plan.ripple_pwl())}",
+        f".param ramp={plan.ramp:.6g}",
     ]
-    control = [
-        "* XSPICE bridges make ngspice cut trtol from 7 to 1, which took four times the time points.",
-        "* xtrtol=2 halves that cost; at 4 and above the latch decisions of the comp bench go wrong.",
-        ".options klu xtrtol=2",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save " + " ".join(SAVED),
-        f"tran 1n {plan.stop:.9g} 0 5n",
-        "write adc.raw " + " ".join(SAVED),
-        ".endc",
-    ]
-    return "\n".join([f"* adc bench, {minutes} minutes allowed", f".include {header}", f".include {netlist}",
-                      f".include {kit}", circuit_text(), *stimulus, *control, ".end", ""])
+    return "\n".join([f"* adc bench, {plan.kind} run, {minutes} minutes allowed", f".include {header}",
+                      f".include {netlist}", f".include {kit}", circuit_text(), *stimulus,
+                      *control_lines(plan, options, tmax), ".end", ""])
 
 
 def run_ngspice(folder, text, minutes):
@@ -79,9 +95,12 @@ def run_ngspice(folder, text, minutes):
         except subprocess.TimeoutExpired as error:
             raise BenchError(f"ngspice ran past {minutes} minutes") from error
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(text):
-        found = FAILURE.search(text)
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {found[0] if found else 'see adc_run.log'}")
+    fallback = FALLBACK.search(text)
+    if fallback:
+        raise BenchError(f"the operating point did not converge directly ({fallback[0]}): see adc_run.log")
     return text
 
 
@@ -92,7 +111,51 @@ def trim_words(log_text):
     return [measure.signed_word(words[i]) for i in range(30)]
 
 
-def figures(plan, waves, words, vdd):
+def phase_costs(log_text, names):
+    """Accepted points, iterations and seconds of each phase, from the cumulative rusage after each one."""
+    blocks = re.split(r"^phase (\S+) ends\s*$", log_text, flags=re.M)
+    found = dict(zip(blocks[1::2], blocks[2::2]))
+    if list(found) != list(names):
+        raise BenchError(f"the log reports phases {list(found)}, expected {list(names)}")
+    keys = {"seconds": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", "iterations": r"Transient iterations = (\d+)",
+            "points": r"Accepted timepoints = (\d+)"}
+    totals = []
+    for name in names:
+        entry = {}
+        for key, pattern in keys.items():
+            match = re.search(pattern, found[name])
+            if not match:
+                raise BenchError(f"no '{key}' in the rusage after phase {name}")
+            entry[key] = float(match[1])
+        totals.append(entry)
+    costs = {}
+    previous = {key: 0.0 for key in keys}
+    for name, entry in zip(names, totals):
+        step = {key: entry[key] - previous[key] for key in keys}
+        if min(step.values()) < 0:
+            raise BenchError(f"the rusage after phase {name} counts less than the phase before")
+        costs[name] = step
+        previous = entry
+    return costs
+
+
+def calibration_figures(plan, waves, words):
+    threshold = plan.dvdd / 2
+    results = {}
+    done = measure.crossing(waves, "v(cal_int)", threshold, plan.reset_release, rising=False)
+    if plan.conversions and done > plan.conversions[0].apply - plan.period:
+        raise BenchError(f"calibration ended at {done * 1e6:.2f} us, too late for the first level "
+                         f"at {plan.conversions[0].apply * 1e6:.2f} us")
+    results["cal_cycles"] = (done - plan.reset_release) / plan.period
+    results["cal_end_us"] = done * 1e6
+    # reset mid-search and the end of calibration must never select two segments at once
+    results["overlap_ns"] = measure.longest_overlap(waves, [f"v(sel{k})" for k in range(16)], threshold) * 1e9
+    results["trim_spread"] = max(words) - min(words)
+    results["trim_mean"] = float(np.mean(words))
+    return results
+
+
+def conversion_figures(plan, waves, vdd):
     threshold = plan.dvdd / 2
     results = {}
     by_phase = {}
@@ -100,42 +163,35 @@ def figures(plan, waves, words, vdd):
         by_phase.setdefault(conversion.phase, []).append(conversion)
     measured = {phase: measure.codes(waves, [c.sample for c in items], threshold) for phase, items in by_phase.items()}
     ideal = {phase: np.array([c.code for c in items]) for phase, items in by_phase.items()}
+    names = {"levels": "code_err_lsb", "levels_2m": "code_err_2m_lsb"}
+    for phase in measured:
+        if phase in names:
+            results[names[phase]] = measure.worst_error(measured[phase], ideal[phase])
+        results[f"{phase}_mean_err_lsb"] = float(np.mean(measured[phase] - ideal[phase]))
 
-    done = measure.crossing(waves, "v(cal_int)", threshold, plan.reset_release, rising=False)
-    first_level = plan.conversions[0].apply
-    if done > first_level - plan.period:
-        raise BenchError(f"calibration ended at {done * 1e6:.2f} us, too late for the first level at {first_level * 1e6:.2f} us")
-    results["cal_cycles"] = (done - plan.reset_release) / plan.period
-    results["cal_end_us"] = done * 1e6
-    # reset mid-search and the end of calibration must never select two segments at once
-    results["overlap_ns"] = measure.longest_overlap(waves, [f"v(sel{k})" for k in range(16)], threshold) * 1e9
+    if "ripple" in measured:
+        results["ripple_shift_lsb"] = measure.worst_error(measured["ripple"], measured["levels"][:16])
+        # ripple on a coarse tap, a fine tap and vhold: each rippled hold against the same level 32 cycles earlier,
+        # at the fine decision and over the settled part of the hold (from 100 ns in)
+        lag = plan.ripple_start - plan.start_cycle * plan.period
+        decisions = np.array([c.sample - 0.6 * plan.period - 1e-9 for c in by_phase["ripple"]])
+        windows = np.concatenate([np.arange(t - plan.period / 2 + 101e-9, t, 2e-9) for t in decisions])
+        for name, vector in (("ripple_tap", "v(t8)"), ("ripple_fine_tap", "v(f8)"), ("ripple_vhold", "v(vhold)")):
+            results[f"{name}_mv"] = measure.largest_shift(waves, vector, decisions, decisions - lag) * 1e3
+            results[f"{name}_peak_mv"] = measure.largest_shift(waves, vector, windows, windows - lag) * 1e3
 
-    results["code_err_lsb"] = measure.worst_error(measured["levels"], ideal["levels"])
-    results["ripple_shift_lsb"] = measure.worst_error(measured["ripple"], measured["levels"][:16])
-    results["code_err_2m_lsb"] = measure.worst_error(measured["levels_2m"], ideal["levels_2m"])
-    for phase in ("levels", "ripple", "levels_2m"):
-        error = measured[phase] - ideal[phase]
-        results[f"{phase}_mean_err_lsb"] = float(np.mean(error))
-
-    start, stop = plan.power_window()
-    supplies = {"i(vavdd)": vdd, "i(vdvdd)": plan.dvdd, "i(vrefh_src)": plan.vrefh, "i(vrefl_src)": plan.vrefl}
-    results["power_mw"] = measure.average_power(waves, supplies, start, stop) * 1e3
-    results["analog_mw"] = measure.average_power(waves, {"i(vavdd)": vdd}, start, stop) * 1e3
-    results["digital_mw"] = measure.average_power(waves, {"i(vdvdd)": plan.dvdd}, start, stop) * 1e3
-
-    results["trim_spread"] = max(words) - min(words)
-    results["trim_mean"] = float(np.mean(words))
-
-    # ripple: the rippled cycles against the same levels 32 cycles earlier
-    lag = plan.ripple_start - plan.start_cycle * plan.period
-    grid = np.arange(plan.ripple_start, plan.ripple_start + 16 * plan.period, 2e-9)
-    results["ripple_tap_mv"] = measure.largest_shift(waves, "v(t8)", grid, grid - lag) * 1e3
-    results["ripple_vhold_mv"] = measure.largest_shift(waves, "v(vhold)", grid, grid - lag) * 1e3
+    if "levels" in measured and plan.kind == "main":
+        start, stop = plan.power_window()
+        supplies = {"i(vavdd)": vdd, "i(vdvdd)": plan.dvdd, "i(vrefh_src)": plan.vrefh, "i(vrefl_src)": plan.vrefl}
+        results["power_mw"] = measure.average_power(waves, supplies, start, stop) * 1e3
+        results["analog_mw"] = measure.average_power(waves, {"i(vavdd)": vdd}, start, stop) * 1e3
+        results["digital_mw"] = measure.average_power(waves, {"i(vdvdd)": plan.dvdd}, start, stop) * 1e3
 
     # vhold from just after the hold starts to just before the fine decision
-    holds = [c for c in by_phase["levels"]]
-    settled = [c.sample - 0.6 * plan.period - plan.period / 2 + 5e-9 for c in holds]
-    decided = [c.sample - 0.6 * plan.period - 2e-9 for c in holds]
+    holds = by_phase.get("levels") or by_phase.get("levels_2m")
+    period = plan.period if holds[0].phase == "levels" else plan.fast_period
+    settled = [c.sample - 0.6 * period - period / 2 + 5e-9 for c in holds]
+    decided = [c.sample - 0.6 * period - 2e-9 for c in holds]
     drift = measure.sample(waves, "v(vhold)", decided) - measure.sample(waves, "v(vhold)", settled)
     results["vhold_disturb_mv"] = float(np.max(np.abs(drift))) * 1e3
     held = measure.sample(waves, "v(vhold)", decided)
@@ -146,18 +202,32 @@ def figures(plan, waves, words, vdd):
 def main():
     folder = Path(environment("DIR"))
     vdd = float(environment("VDD"))
-    plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")))
-    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "45"))
+    kind = os.environ.get("ADC_BENCH_RUN", "main")
+    plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")),
+                kind=kind)
+    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "55"))
+    options = os.environ.get("ADC_BENCH_OPTIONS", OPTIONS)
+    tmax = os.environ.get("ADC_BENCH_TMAX", TMAX)
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    text = deck(plan, environment("HEADER"), environment("NETLIST"), kit, minutes)
+    text = deck(plan, environment("HEADER"), environment("NETLIST"), kit, minutes, options, tmax)
     log_text = run_ngspice(folder, text, minutes)
+    costs = phase_costs(log_text, [name for name, _, _ in plan.phase_bounds()])
     waves = rawfile.read(folder / "adc.raw")
     words = trim_words(log_text)
-    results, measured = figures(plan, waves, words, vdd)
-    for phase, codes in measured.items():
-        ideal = [c.code for c in plan.conversions if c.phase == phase]
-        print(f"# {phase}: " + " ".join(f"{got}/{want}" for got, want in zip(codes, ideal)))
+    results = calibration_figures(plan, waves, words)
+    if plan.conversions:
+        more, measured = conversion_figures(plan, waves, vdd)
+        results.update(more)
+        for phase, codes in measured.items():
+            ideal = [c.code for c in plan.conversions if c.phase == phase]
+            print(f"# {phase}: " + " ".join(f"{got}/{want}" for got, want in zip(codes, ideal)))
     print("# trim words: " + " ".join(f"{word:+d}" for word in words))
+    print(f"# run {kind}, options '{options}', tmax {tmax}")
+    for name, cost in costs.items():
+        print(f"# cost {name}: {cost['points']:.0f} points, {cost['iterations']:.0f} iterations, "
+              f"{cost['seconds'] / 60:.1f} minutes")
+    results["run_minutes"] = sum(cost["seconds"] for cost in costs.values()) / 60
+    results["run_points"] = sum(cost["points"] for cost in costs.values())
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
@@ -165,6 +235,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (BenchError, ValueError, measure.MeasureError, rawfile.RawFileError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

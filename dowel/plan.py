@@ -1,4 +1,4 @@
-"""Stimulus plan of the whole-converter bench: clock, reset, levels, ripple and sample times."""
+"""Stimulus plans of the whole-converter runs: clock, reset, levels, ripple and sample times."""
 
 from dataclasses import dataclass, field
 
@@ -7,6 +7,7 @@ import numpy as np
 SEGMENT_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 BITS = 8
 EDGE = 1e-9
+KINDS = ("main", "calibration", "fast", "rearm")
 
 
 def level_codes():
@@ -32,16 +33,25 @@ class Conversion:
 
 @dataclass
 class Plan:
+    """One whole-converter run.
+
+    main: calibration, the 32 levels, then the first 16 again under ripple (the locked rows).
+    calibration: calibration alone, for comparing simulator settings.
+    fast: calibration at 1 MS/s, then the 32 levels at 2 MS/s.
+    rearm: reset asserted again in the middle of the search, then calibration and 4 levels.
+    """
     vrefl: float
     vrefh: float
     dvdd: float
+    kind: str = "main"
     period: float = 1e-6
     fast_period: float = 0.5e-6
+    ramp: float = 100e-9            # supplies, references and bias rise from zero
     reset_cycles: int = 3
-    # A second reset lands mid-search while sel_en is high, and calibration then restarts.
+    # The second reset lands while sel_en is high, and calibration then restarts.
     rearm_cycle: int = 6
     rearm_cycles: int = 2
-    start_cycle: int = 33          # first cycle whose track window carries a level
+    calibration_cycles: int = 24    # cal_seq needs 22 after reset release
     ripple_vpp: float = 0.05
     ripple_hz: float = 16e6
     ripple_lead: float = 2e-9       # a ripple edge this long before each rising clock edge
@@ -49,65 +59,104 @@ class Plan:
     conversions: list = field(default_factory=list)
 
     def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"unknown run kind {self.kind!r}, expected one of {', '.join(KINDS)}")
+        self.first_release = (self.reset_cycles + 0.25) * self.period
+        if self.kind == "rearm":
+            self.rearm = (self.rearm_cycle + 0.75) * self.period
+            self.reset_release = self.rearm + self.rearm_cycles * self.period - self.period / 2
+        else:
+            self.rearm = None
+            self.reset_release = self.first_release
+        self.start_cycle = int(np.ceil(self.reset_release / self.period)) + self.calibration_cycles
+        self.conversions = []
+        self.ripple_start = self.ripple_stop = None
+        self.fast_start = None
         codes = level_codes()
         volts = level_volts(codes, self.vrefl, self.vrefh)
-        self.first_release = (self.reset_cycles + 0.25) * self.period
-        self.rearm = (self.rearm_cycle + 0.75) * self.period
-        self.reset_release = self.rearm + self.rearm_cycles * self.period - self.period / 2
-        self.conversions = []
-        for index, (code, level) in enumerate(zip(codes, volts)):
-            self.conversions.append(self._conversion("levels", code, level, (self.start_cycle + index) * self.period, self.period))
-        self.ripple_start = (self.start_cycle + 32) * self.period
-        for index, (code, level) in enumerate(zip(codes[:16], volts[:16])):
-            self.conversions.append(self._conversion("ripple", code, level, self.ripple_start + index * self.period, self.period))
-        self.ripple_stop = self.ripple_start + 17 * self.period
-        self.fast_start = self.ripple_stop + self.period
-        for index, (code, level) in enumerate(zip(codes, volts)):
-            self.conversions.append(self._conversion("levels_2m", code, level, self.fast_start + index * self.fast_period, self.fast_period))
-        self.stop = self.fast_start + 33 * self.fast_period
+        start = self.start_cycle * self.period
 
-    def _conversion(self, phase, code, level, rising, period):
+        if self.kind == "calibration":
+            self.stop = start
+        elif self.kind == "rearm":
+            for index in range(4):
+                self._add("levels", codes[index], volts[index], start + index * self.period, self.period)
+            self.stop = start + 4.7 * self.period
+        elif self.kind == "fast":
+            self.fast_start = start
+            for index, (code, level) in enumerate(zip(codes, volts)):
+                self._add("levels_2m", code, level, start + index * self.fast_period, self.fast_period)
+            self.stop = start + 33.2 * self.fast_period
+        else:
+            for index, (code, level) in enumerate(zip(codes, volts)):
+                self._add("levels", code, level, start + index * self.period, self.period)
+            self.ripple_start = start + 32 * self.period
+            for index, (code, level) in enumerate(zip(codes[:16], volts[:16])):
+                self._add("ripple", code, level, self.ripple_start + index * self.period, self.period)
+            self.ripple_stop = self.ripple_start + 16.7 * self.period
+            self.stop = self.ripple_stop
+
+    def _add(self, phase, code, level, rising, period):
         # held at the next falling edge, decided at the rising edge after it, read well before the next capture
-        return Conversion(phase, code, level, rising + self.level_delay, rising + period + 0.6 * period)
+        self.conversions.append(Conversion(phase, code, level, rising + self.level_delay, rising + period + 0.6 * period))
+
+    def phase_bounds(self):
+        """(name, start, stop) of each phase of the run, in order."""
+        start = self.start_cycle * self.period
+        if self.kind == "calibration":
+            return [("calibration", 0.0, self.stop)]
+        if self.kind == "main":
+            return [("calibration", 0.0, start), ("levels", start, self.ripple_start), ("ripple", self.ripple_start, self.stop)]
+        return [("calibration", 0.0, start), (self.conversions[0].phase, start, self.stop)]
 
     def rising_edges(self):
-        slow = np.arange(0, self.fast_start, self.period)
+        if self.fast_start is None:
+            return np.arange(self.period, self.stop + self.period / 2, self.period)
+        slow = np.arange(self.period, self.fast_start, self.period)
         fast = np.arange(self.fast_start, self.stop + self.fast_period / 2, self.fast_period)
         return np.concatenate([slow, fast])
 
     def power_window(self):
-        """The 32 conversions at 1 MS/s, whole cycles only."""
+        """The 32 conversions at 1 MS/s, whole cycles only, ending before any ripple edge."""
         return self.start_cycle * self.period, (self.start_cycle + 32) * self.period
 
     def clock_pwl(self):
-        """High while tracking: rising edge at the cycle start, falling edge half a period later."""
-        points = [(0.0, self.dvdd)]
+        """Low through power-up, then high while tracking: rising at each cycle start, falling half a period later."""
+        points = [(0.0, 0.0)]
         for rising in self.rising_edges():
-            period = self.period if rising < self.fast_start else self.fast_period
+            period = self.fast_period if self.fast_start is not None and rising >= self.fast_start else self.period
             falling = rising + period / 2
-            if rising > 0:
-                points += [(rising - EDGE / 2, 0.0), (rising + EDGE / 2, self.dvdd)]
+            points += [(rising - EDGE / 2, 0.0), (rising + EDGE / 2, self.dvdd)]
             points += [(falling - EDGE / 2, self.dvdd), (falling + EDGE / 2, 0.0)]
         return points
 
     def reset_pwl(self):
-        return [(0.0, 0.0), (self.first_release, 0.0), (self.first_release + EDGE, self.dvdd),
-                (self.rearm, self.dvdd), (self.rearm + EDGE, 0.0),
-                (self.reset_release, 0.0), (self.reset_release + EDGE, self.dvdd)]
+        points = [(0.0, 0.0), (self.first_release, 0.0), (self.first_release + EDGE, self.dvdd)]
+        if self.rearm is not None:
+            points += [(self.rearm, self.dvdd), (self.rearm + EDGE, 0.0),
+                       (self.reset_release, 0.0), (self.reset_release + EDGE, self.dvdd)]
+        return points
 
     def input_pwl(self):
+        """Mid scale after power-up, then each level through the run."""
         middle = (self.vrefl + self.vrefh) / 2
-        points = [(0.0, middle)]
+        points = [(0.0, 0.0), (self.ramp, middle)]
         level = middle
         for conversion in self.conversions:
             points += [(conversion.apply, level), (conversion.apply + EDGE, conversion.volts)]
             level = conversion.volts
         return points
 
+    def first_ripple_edge(self):
+        """The first edge after the last ripple-free decision, in phase with the edges before each rising clock edge."""
+        return self.ripple_start - self.ripple_lead + 1 / self.ripple_hz
+
     def ripple_pwl(self):
         """Square ripple, +-half of its swing, with one edge ripple_lead before each rising clock edge."""
+        if self.ripple_start is None:
+            return [(0.0, 0.0)]
         half = 0.5 / self.ripple_hz
-        first_edge = self.ripple_start - self.period - self.ripple_lead
+        first_edge = self.first_ripple_edge()
         edges = first_edge + half * np.arange(int(round((self.ripple_stop - first_edge) / half)) // 2 * 2 + 1)
         points = [(0.0, 0.0)]
         high = True

@@ -29,34 +29,65 @@ def test_consecutive_levels_move_far():
 def test_samples_follow_the_decision_edge():
     plan = Plan(0.75, 1.55, 1.8)
     first = plan.conversions[0]
-    assert first.apply == pytest.approx(33e-6 + 50e-9)
-    assert first.sample == pytest.approx(34.6e-6)
-    fast = [c for c in plan.conversions if c.phase == "levels_2m"]
-    assert fast[1].sample - fast[0].sample == pytest.approx(0.5e-6)
+    assert plan.start_cycle == 28
+    assert first.apply == pytest.approx(28e-6 + 50e-9)
+    assert first.sample == pytest.approx(29.6e-6)
+    assert [c.phase for c in plan.conversions].count("levels") == 32
     assert [c.phase for c in plan.conversions].count("ripple") == 16
+    assert plan.stop > plan.conversions[-1].sample
+    fast = Plan(0.75, 1.55, 1.8, kind="fast")
+    assert [c.phase for c in fast.conversions] == ["levels_2m"] * 32
+    assert fast.conversions[1].sample - fast.conversions[0].sample == pytest.approx(0.5e-6)
+    assert fast.stop > fast.conversions[-1].sample
 
 
-def test_clock_is_high_while_tracking_and_speeds_up():
+def test_calibration_run_holds_no_level_and_an_unknown_kind_fails():
+    plan = Plan(0.75, 1.55, 1.8, kind="calibration")
+    assert plan.conversions == []
+    assert plan.stop == pytest.approx(28e-6)
+    assert plan.ripple_pwl() == [(0.0, 0.0)]
+    with pytest.raises(ValueError):
+        Plan(0.75, 1.55, 1.8, kind="nokind")
+
+
+def test_phases_follow_one_another():
+    plan = Plan(0.75, 1.55, 1.8)
+    bounds = plan.phase_bounds()
+    assert [name for name, _, _ in bounds] == ["calibration", "levels", "ripple"]
+    assert bounds[0][1] == 0 and bounds[-1][2] == pytest.approx(plan.stop)
+    for (_, _, stop), (_, start, _) in zip(bounds, bounds[1:]):
+        assert stop == pytest.approx(start)
+    assert bounds[1][2] == pytest.approx(plan.ripple_start)
+
+
+def test_clock_starts_low_then_is_high_while_tracking():
     plan = Plan(0.75, 1.55, 1.8)
     times, values = np.array(plan.clock_pwl()).T
-    assert np.interp(0.25e-6, times, values) == pytest.approx(1.8)
-    assert np.interp(0.75e-6, times, values) == pytest.approx(0.0)
-    assert np.interp(plan.fast_start + 0.1e-6, times, values) == pytest.approx(1.8)
-    assert np.interp(plan.fast_start + 0.3e-6, times, values) == pytest.approx(0.0)
     assert np.all(np.diff(times) > 0)
+    assert np.interp(0.5e-6, times, values) == pytest.approx(0.0)
+    assert np.interp(1.25e-6, times, values) == pytest.approx(1.8)
+    assert np.interp(1.75e-6, times, values) == pytest.approx(0.0)
+    fast = Plan(0.75, 1.55, 1.8, kind="fast")
+    times, values = np.array(fast.clock_pwl()).T
+    assert np.interp(fast.fast_start + 0.1e-6, times, values) == pytest.approx(1.8)
+    assert np.interp(fast.fast_start + 0.3e-6, times, values) == pytest.approx(0.0)
+    assert np.interp(fast.fast_start + 0.6e-6, times, values) == pytest.approx(1.8)
 
 
-def test_ripple_has_its_swing_and_an_edge_before_each_rising_clock_edge():
+def test_ripple_starts_after_the_last_quiet_decision_and_keeps_its_phase():
     plan = Plan(0.75, 1.55, 1.8)
     times, values = np.array(plan.ripple_pwl()).T
     assert np.all(np.diff(times) > 0)
     assert values.max() - values.min() == pytest.approx(0.05)
+    # last ripple-free level decided at ripple_start, first rippled hold half a period later
+    assert np.interp(plan.ripple_start + 10e-9, times, values) == 0
+    first = plan.first_ripple_edge()
+    assert first == pytest.approx(plan.ripple_start + 60.5e-9)
+    assert plan.power_window()[1] < first
     rising = plan.ripple_start + 3 * plan.period
     before = np.interp(rising - 2e-9 - 2e-9, times, values)
     after = np.interp(rising - 2e-9 + 2e-9, times, values)
     assert abs(after - before) == pytest.approx(0.05)
-    assert np.interp(plan.start_cycle * plan.period + 0.3e-6, times, values) == 0
-    assert np.interp(plan.fast_start + 1e-6, times, values) == 0
 
 
 def test_pwl_text_is_a_spice_continuation():
@@ -64,8 +95,15 @@ def test_pwl_text_is_a_spice_continuation():
     assert text.startswith("pwl(") and "1e-09 1.8" in text and text.endswith(")")
 
 
-def test_reset_rearms_mid_search_while_holding():
+def test_input_rises_with_the_supplies():
     plan = Plan(0.75, 1.55, 1.8)
+    times, values = np.array(plan.input_pwl()).T
+    assert values[0] == 0 and np.interp(plan.ramp, times, values) == pytest.approx(1.15)
+    assert np.interp(plan.conversions[0].apply + 2e-9, times, values) == pytest.approx(plan.conversions[0].volts)
+
+
+def test_reset_rearms_mid_search_while_holding():
+    plan = Plan(0.75, 1.55, 1.8, kind="rearm")
     times, values = np.array(plan.reset_pwl()).T
     assert np.all(np.diff(times) > 0)
     assert np.interp(plan.first_release + 1e-6, times, values) == pytest.approx(1.8)
@@ -73,3 +111,5 @@ def test_reset_rearms_mid_search_while_holding():
     assert (plan.rearm / plan.period) % 1 == pytest.approx(0.75)
     assert plan.reset_release > plan.rearm
     assert np.interp(plan.reset_release + 1e-6, times, values) == pytest.approx(1.8)
+    single = Plan(0.75, 1.55, 1.8)
+    assert len(single.reset_pwl()) == 3 and single.reset_release == single.first_release

@@ -44,4 +44,36 @@ In the CI run of commit efe9371 the tt sample 2 run of the whole converter stopp
 transient with "Transient op failed, timestep too small", while the other five runs started.
 With the same deck and seed, dropping KLU let the transient operating point converge, and so
 did KLU with ``rshunt=1e12``; without KLU and with rshunt, true gmin stepping converged. Each
-trial took 3 to 4 minutes for the operating point alone. The deck does not carry the fix yet.
+trial took 3 to 4 minutes for the operating point alone. The power-up ramp described below
+replaced these fixes: the operating point is now found with every source at zero.
+
+False operating point with the supplies up
+------------------------------------------
+
+With ``.options bypass=1`` the transient operating point of the whole converter converged to a
+solution with every logic net near 0.7 V, the coarse taps at 0.70 V (below vrefl) and 0.3 A
+drawn from dvdd. The ``op`` command found the same solution without bypass. Every latch, flip-flop
+and the delay line's loop has a metastable equilibrium, and a crossed solution of all of them is a
+valid DC point that Newton can land on. The adc bench now ramps every supply, reference, the bias
+current, the input and the clock from zero over 100 ns, with reset asserted. The operating point
+is then the unpowered circuit, which converges at once at every corner and sample, and the latches
+settle during the ramp from their own mismatch. The bench fails if the log shows a failed stepping
+or a transient operating point.
+
+Delays that end in a quiet stretch
+----------------------------------
+
+To cut the time points we tried clkgen with poly-resistor and MIM delays in place of the kit
+delay line. The run took a third of the points, and the codes came out wrong. ngspice grows its
+step by two each time while nothing moves, and took steps of 2 to 6 ns straight through the
+buffer edge, the fire edge and the StrongARM decision that followed the RC delay. A comparator
+with 700 mV across its inputs then resolved the wrong way. Placing the coarse fire at the clock
+edge did not help, because the register clock and sel_en still came after a quiet stretch, and a
+flip-flop of the output register changed state inside a 1.1 ns step with its clock steady. A
+1 ns step cap gave the right codes at 1160 points a cycle. Tighter charge tolerance
+(chgtol 1e-17) tripled the points and still gave wrong codes.
+
+The kit delay line does not have this problem, because every event after a clock edge happens
+while its cells are switching, and the step stays near 50 ps. We kept the line and halved it to
+ten cells (about 4.5 ns a pass), which halves the active window after each edge. The clock
+phases are listed in the logic bench's figures at every corner.

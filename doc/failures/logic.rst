@@ -72,3 +72,13 @@ Precharge delay measured in a calibration track
 The first pre_rise_delay figure read 1018 ns at tt. Its measure started at the rising
 edge before the calibration conversion, where pre stays low for a whole track, so it
 found the edge one period later. The measure now starts before an ordinary track.
+
+Output flip-flops missed a capture in the logic testbench
+---------------------------------------------------------
+
+With the register clock moved to the second pass of the delay line, the logic testbench at
+ss_cold reported eight code errors. Two output flip-flops (d6 and d4) kept a 1 while their D
+inputs had been 0 for half a microsecond. The testbench ran at ngspice's default trtol of 7 and
+took its steps through the clock edge. At trtol 2, the setting of the whole converter, the same
+deck gives no code error at any corner, so the testbench now sets trtol 2. The flip-flops are the
+kit's, and nothing in the circuit changed.

@@ -1,0 +1,190 @@
+Simulation cost of the whole-converter run
+==========================================
+
+The whole-converter run is the longest check of the project, so every change to the circuit or
+to the simulator settings is timed on it. Its cost is the number of accepted time points, times
+the Newton iterations a point, times the time an iteration takes. About two thirds of an
+iteration is device evaluation, so the iteration time follows the MOSFET count of the deck.
+
+Where the points go
+-------------------
+
+ngspice takes steps near 50 ps while kit cells switch and doubles its step in quiet stretches,
+up to the tmax of the ``tran`` line. In the converter nearly every point lies in the first 10 to
+20 ns after a clock edge, where the delay line runs twice, the latches fire and the select logic
+settles. The quiet 480 ns of each half period take 10 to 20 points at a 50 ns tmax. The ripple
+phase costs more, because every ripple edge is a breakpoint of its source and restarts the step.
+
+Phases of the locked run
+------------------------
+
+The locked run (``dowel.plan``, kind main) powers up, calibrates, converts the 32 levels and
+then the first 16 again under ripple, 76.7 us in all. The adc bench stops the transient at each
+phase boundary and prints what each phase cost. At tt, sample 1, four runs sharing 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Points
+     - Iterations
+     - Minutes
+   * - power-up, reset and calibration
+     - 28
+     - 12997
+     - 93533
+     - 11.5
+   * - 32 levels
+     - 32
+     - 15571
+     - 107721
+     - 13.2
+   * - 16 levels under ripple
+     - 16.7
+     - 16354
+     - 80600
+     - 9.2
+   * - whole run
+     - 76.7
+     - 44922
+     - 281854
+     - 34.0
+
+The first landing's run took 102,798 points and 108 minutes for its 99.5 us. The 2 MS/s pass
+(``make fast``) and the reset in the middle of the search (``make rearm``) now have runs of
+their own, 44.6 us and 37.7 us long.
+
+Settings
+--------
+
+The adc bench runs at ``.options klu xtrtol=2 bypass=1`` with a tmax of 50 ns. ngspice lowers
+trtol to 1 for XSPICE devices unless xtrtol is given. A setting counts only once the converter's
+own calibration gives the same 30 trim words as a reference run at xtrtol 1 and reltol 1e-4,
+each word within one step (``make setting-check``, script dowel/settingcheck.py). A word next to
+a step boundary may land either side at the same residual, while two steps is a wrong decision.
+
+.. list-table:: Calibration-only runs at tt (28 us, power-up, reset and calibration), 10-cell
+   delay line, four runs sharing 8 cores
+   :header-rows: 1
+
+   * - Setting
+     - Sample 1 words off
+     - Sample 2 words off
+     - Points
+     - Iterations
+     - Minutes
+   * - xtrtol 1, reltol 1e-4 (reference)
+     - 0
+     - 0
+     - 50869
+     - 278460
+     - 35.2
+   * - xtrtol 2, bypass, tmax 50 ns
+     - 5, by one step
+     - 4, by one step
+     - 12118
+     - 86941
+     - 7.8
+   * - xtrtol 7, bypass, tmax 50 ns
+     - 7, up to two steps
+     - 12, up to two steps
+     - 4604
+     - 43813
+     - 3.6
+
+xtrtol 7 moved words by two steps, so it is not used. The check was run again on the final
+clkgen (with the three extra select cells): the reference took 55085 points and 46 minutes a
+sample, and the adc bench's setting left 2 and 4 of the 30 words one step off, none by two.
+
+Changes tried on a cut of the deck
+----------------------------------
+
+The cut is the whole converter with fixed trim lines (all words zero, no XSPICE devices) for
+6 us at tt, sample 1, with ``trtol=2`` standing in for xtrtol 2. Three to five runs shared the
+8 cores, so the seconds compare only within a group started together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Accepted points
+     - Iterations
+     - Seconds
+     - Codes
+   * - 20-cell delay line, tmax 5 ns (as landed first)
+     - 4913
+     - 30429
+     - 291
+     - reference
+   * - tmax 50 ns
+     - 3994
+     - 27878
+     - 265
+     - same
+   * - bypass=1, supplies on at time zero
+     - none
+     - none
+     - none
+     - false operating point (0.19 A from avdd)
+   * - power-up ramp, bypass=1, tmax 50 ns
+     - 4125
+     - 30037
+     - 190
+     - same
+   * - RC delays in clkgen, fire after the delay
+     - 1309
+     - 10301
+     - 80
+     - wrong: steps of several ns through the decisions
+   * - RC delays, chgtol 1e-17, trtol 7
+     - 4197
+     - 21956
+     - 123
+     - wrong
+   * - RC delays, tmax 1 ns
+     - 6956
+     - 26862
+     - 161
+     - same
+   * - RC delays, coarse fire at the clock edge, bypass
+     - 1545
+     - 12103
+     - 52
+     - wrong: a flip-flop changed state with its clock steady
+   * - 10-cell delay line, bypass, tmax 50 ns
+     - 2695
+     - 19470
+     - 99
+     - same
+   * - 10-cell delay line, tmax 50 ns, no bypass
+     - 2693
+     - 19738
+     - 136
+     - same
+   * - 10-cell delay line, trtol 7, bypass
+     - 1059
+     - 10027
+     - 49
+     - same on the cut, but fails the calibration check above
+
+Logic under d_cosim
+-------------------
+
+The fine latches, the fine encoder and the output register drive no analog block, so we ran
+them as the kit cells' functional Verilog inside the sequencer's d_cosim instance, with each
+net they took from the core loaded by its Liberty pin capacitance. That removed 416 MOSFETs
+(17% of the deck). The run was slower: it had not finished after 35.6 minutes of one thread,
+where the same deck at transistor level had finished in 26 minutes. We did not measure where
+the time went. The 52 bridge inputs switch at every conversion, and each crossing is an event
+the analog solver stops at, which is the likely cost. The blocks stay at transistor level.
+
+Ripple source
+-------------
+
+Each ripple edge is two breakpoints of its PWL source, and the step restarts at each one, so
+the 16 rippled cycles cost as many points as the 32 quiet ones. A smooth square wave (a
+tanh of a sine, 1 ns from 10 to 90 %) has no breakpoints and took 2849 points against 5228 on
+the 6 us cut. At xtrtol 2 it read code 17 where its own trtol 1, reltol 1e-4 reference read 20,
+while the PWL source read 20 at both settings (the cut's comparators are untrimmed, so these
+codes are not the converter's). The PWL source stays.

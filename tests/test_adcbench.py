@@ -1,0 +1,61 @@
+import pytest
+
+from dowel import adcbench
+from dowel.plan import Plan
+
+
+def rusage(seconds, iterations, points):
+    return (f"Total analysis time (seconds) = {seconds}\nTransient iterations = {iterations}\n"
+            f"Accepted timepoints = {points}\nRejected timepoints = 7\n")
+
+
+def test_phase_costs_are_the_differences_of_the_running_totals():
+    log = ("noise\nphase calibration ends\n" + rusage(120.0, 9000, 1500) +
+           "phase levels ends\n" + rusage(300.0, 20000, 3100) +
+           "phase ripple ends\n" + rusage(420.5, 26000, 4000))
+    costs = adcbench.phase_costs(log, ["calibration", "levels", "ripple"])
+    assert costs["calibration"] == {"seconds": 120.0, "iterations": 9000, "points": 1500}
+    assert costs["levels"] == {"seconds": 180.0, "iterations": 11000, "points": 1600}
+    assert costs["ripple"] == {"seconds": 120.5, "iterations": 6000, "points": 900}
+
+
+def test_phase_costs_refuse_a_missing_phase_or_figure_or_a_shrinking_total():
+    good = "phase calibration ends\n" + rusage(10, 100, 50)
+    with pytest.raises(adcbench.BenchError):
+        adcbench.phase_costs(good, ["calibration", "levels"])
+    with pytest.raises(adcbench.BenchError):
+        adcbench.phase_costs("phase calibration ends\nTotal analysis time (seconds) = 3\n", ["calibration"])
+    shrinking = good + "phase levels ends\n" + rusage(20, 90, 60)
+    with pytest.raises(adcbench.BenchError):
+        adcbench.phase_costs(shrinking, ["calibration", "levels"])
+
+
+def test_control_stops_at_each_phase_boundary():
+    plan = Plan(0.75, 1.55, 1.8)
+    lines = adcbench.control_lines(plan, "klu", "50n")
+    stops = [index for index, line in enumerate(lines) if line.startswith("stop when")]
+    assert [lines[index] for index in stops] == ["stop when time > 2.8e-05", "stop when time > 6e-05"]
+    assert lines.count("resume") == 2
+    # the second stop is set after the first has fired and been deleted
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
+    assert stops[0] < tran < lines.index("delete all") < stops[1]
+    assert lines[0] == ".options klu"
+    assert any(line.startswith("tran 1n 7.67e-05 0 50n") for line in lines)
+
+
+def test_trim_words_need_all_thirty():
+    log = "".join(f"cal_seq word {i} {16 + i % 16}\n" for i in range(30))
+    words = adcbench.trim_words(log)
+    assert words[0] == 0 and words[1] == 1 and words[15] == 15 and words[16] == 0
+    assert adcbench.trim_words(log.replace("cal_seq word 3 19", "cal_seq word 3 3"))[3] == -3
+    with pytest.raises(adcbench.BenchError):
+        adcbench.trim_words(log.replace("cal_seq word 29 29\n", ""))
+
+
+def test_a_fallen_back_operating_point_is_caught():
+    assert adcbench.FALLBACK.search("Warning: Dynamic gmin stepping failed")
+    assert adcbench.FALLBACK.search("Note: Transient op started")
+    assert adcbench.FALLBACK.search("Warning: source stepping failed")
+    assert not adcbench.FALLBACK.search("Initial Transient Solution\nUsing KLU as Direct Linear Solver")
+    assert not adcbench.FALLBACK.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed")
+

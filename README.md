@@ -29,31 +29,33 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made by the
-clean-clone CI run of commit efe9371 (`signoff run signoff/adc.toml -j 8`, 2026-12-23).
-Offsets are after trim. A row not met, and every part not built yet, stands in
-signoff/pending with its reason.
+Every figure below is from the schematic (no layout is drawn yet). The comp and ladder rows were
+made by the clean-clone CI run of commit efe9371 (`signoff run signoff/adc.toml -j 8`). The
+whole-converter rows were made by runs of dowel/adcbench.py outside CI on the working tree that
+became commit RUNCOMMIT (the deck that CI runs, at tt with `make sim` and at the two other corners
+from the same deck generator), 2026-12-23. Offsets are after trim. A row not met, and every part
+not built yet, stands in signoff/pending with its reason.
 
-| Row | Limit | Result (worst over corners and samples) | Source |
-|---|---|---|---|
-| offset_residual | at most 1.2 mV | 1.08 mV (ss_cold sample 8); tt 0.67, ff_hot 0.52 | comp bench, 10 samples a corner |
-| offset_residual_stretch | at most 0.6 mV | 1.08 mV, not met (stretch) | comp bench |
-| trim_range_pos | at least 15 mV | 16.4 mV (ff_hot) | comp bench |
-| trim_range_neg | at least 15 mV | 16.6 mV (ff_hot) | comp bench |
-| trim step | 1.0 to 1.25 mV (plan) | 1.07 (ff_hot) to 1.19 mV (ss_cold) | comp bench, step_mv |
-| ladder_switch | at most 1 % | 0.95 % (ss_cold) | ladder bench |
-| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.86 mV (ss_cold), not met | ladder bench, settle_440ns_mv |
-| levels32_tt, levels32, ripple16, cal_cycles, power | see the limits | not measured | adc bench: the whole-converter run did not finish in CI |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| offset_residual | at most 1.2 mV | 0.67 | 1.08 | 0.52 | comp bench, 10 samples a corner |
+| offset_residual_stretch | at most 0.6 mV | 0.67 | 1.08 | 0.52, not met (stretch) | comp bench |
+| trim_range_pos / neg | at least 15 mV | | | 16.4 / 16.6 (worst) | comp bench |
+| trim step | 1.0 to 1.25 mV (plan) | | 1.19 | 1.07 | comp bench, step_mv |
+| ladder_switch | at most 1 % | | 0.95 % | 0.83 % | ladder bench (ff_hot from a signoff sim run of RUNCOMMIT) |
+| levels32_tt, levels32 | within 1 LSB | 1, 0 | 1, 0 | 1, 1 | adc bench, samples 1 and 2 |
+| ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench, always upward, no margin |
+| cal_cycles | at most 64 | 21.76 | 21.76 | 21.76 | adc bench |
+| power | at most 1.1 mW | 0.361, 0.373 | 0.334, 0.345 | 0.394, 0.407 | adc bench, 1 MS/s, all supplies |
+| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast`, outside CI |
+| fine-tap settling at 440 ns | 0.31 mV (plan) | | 0.86 mV | 0.35 mV | ladder bench, not met |
+| coarse-tap kick at the decision | | | | 14.2 mV | ladder bench, open |
 
-The whole-converter bench (dowel/adcbench.py around benches/adc.sp) runs reset, a second reset
-in the middle of the search, calibration, the 32 levels, the 16 rippled levels and the 32 levels
-at 2 MS/s in one 99.5 us transient. No run of it has finished yet, so no code, power or
-calibration figure of the transistors exists. The sequencer alone, in Icarus, raises done 21
-cycles after reset release.
-
-The raw offset before trim spread over about +-5 mV at tt (10 samples), inside the 16.4 mV trim
-range. The MOSFET count of the core is 2523 (30 comparators of 38, 1310 in the logic cells, 68
-in the ladder, 4 in the T/H and 1 in the bias), 23 over the plan's 2500.
+Calibration ends 21.8 cycles after reset release at every corner, with trim words from -13 to +8 over the six runs.
+No two segments were ever selected together (overlap_ns 0), also in `make rearm`, which asserts
+reset again in the middle of the search. At tt the rippled levels moved the mid fine tap f8 by
+about 1 mV at the fine decision and vhold by 0.2 to 0.3 mV. The core holds 2479 MOSFETs (30
+comparators of 38, 1266 in the logic cells, 68 in the ladder, 4 in the T/H and 1 in the bias).
 
 ## Simulation cost
 
@@ -61,14 +63,14 @@ in the ladder, 4 in the T/H and 1 in the bias), 23 over the plan's 2500.
 |---|---|---|
 | comp bench, one sample | 25 to 35 s | 0.2 GB |
 | ladder bench | 75 to 95 s | 0.9 GB |
-| adc bench, whole converter, one sample | more than 90 minutes (stopped at 105 minutes in the CI run above without finishing; CI now stops it at 45) | 1.8 GB |
-| CI, clean clone, `signoff run -j 8`, adc bench stopped at 105 minutes | 110 minutes (verdict FAIL: the adc rows were not yet listed as open) | 11 GB at most |
+| adc bench, locked run (76.7 us), one sample, four to eight runs sharing 8 cores | 29 to 34 minutes | 1.8 GB |
+| `make fast` (calibration and 32 levels at 2 MS/s, 44.6 us) | 23 minutes | 1.8 GB |
+| `make rearm` (reset in the search, 37.7 us) | 14 minutes | 1.8 GB |
+| `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 46 minutes | 1.8 GB |
 
-The whole-converter transient costs about 6 Newton iterations a time point at 8 ms an
-iteration. The deck sets `.options klu xtrtol=2`, the fastest setting that keeps the
-comparators' decisions right (doc/failures/integration.rst). Making this run fit CI is the
-first open item of the project.
-
+The whole-converter deck starts from zero supplies, runs at `.options klu xtrtol=2 bypass=1`
+with a 50 ns step cap, and takes about 45,000 time points. How it got there from 108 minutes,
+and how the setting was checked against a tight reference, is in doc/simulation_cost.rst.
 
 ## Layout of the repository
 
@@ -97,5 +99,7 @@ make sim      # the whole converter at typical, with its codes and figures
 make check    # the tests and the whole sign-off, as CI runs them
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `.ci/run` installs what CI needs and calls
+`make sim CORNER=ss_cold` runs another corner. `make fast`, `make rearm` and
+`make setting-check` run the 2 MS/s pass, the reset during calibration and the check of the
+simulator setting, which are too long for CI. `.ci/run` installs what CI needs and calls
 `make check`.
