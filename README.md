@@ -32,7 +32,7 @@ reference and searches all thirty trim words at once.
 Every figure below is from the schematic (no layout is drawn yet). The comp and ladder rows were
 made by the clean-clone CI run of commit efe9371 (`signoff run signoff/adc.toml -j 8`). The
 whole-converter rows were made by runs of dowel/adcbench.py outside CI on the working tree that
-became commit RUNCOMMIT (the deck that CI runs, at tt with `make sim` and at the two other corners
+became commit 5552778 (the deck that CI runs, at tt with `make sim` and at the two other corners
 from the same deck generator), 2026-12-23. Offsets are after trim. A row not met, and every part
 not built yet, stands in signoff/pending with its reason.
 
@@ -42,7 +42,7 @@ not built yet, stands in signoff/pending with its reason.
 | offset_residual_stretch | at most 0.6 mV | 0.67 | 1.08 | 0.52, not met (stretch) | comp bench |
 | trim_range_pos / neg | at least 15 mV | | | 16.4 / 16.6 (worst) | comp bench |
 | trim step | 1.0 to 1.25 mV (plan) | | 1.19 | 1.07 | comp bench, step_mv |
-| ladder_switch | at most 1 % | | 0.95 % | 0.83 % | ladder bench (ff_hot from a signoff sim run of RUNCOMMIT) |
+| ladder_switch | at most 1 % | | 0.95 % | 0.83 % | ladder bench (ff_hot from a signoff sim run of 5552778) |
 | levels32_tt, levels32 | within 1 LSB | 1, 0 | 1, 0 | 1, 1 | adc bench, samples 1 and 2 |
 | ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench, always upward, no margin |
 | cal_cycles | at most 64 | 21.76 | 21.76 | 21.76 | adc bench |
