@@ -141,3 +141,35 @@ the first conversion with no code error or overlap.
 Note that the logic testbench at ngspice's default trtol of 7 left two output flip-flops in
 their old state at ss_cold with the new register clock. At trtol 2, the converter's own setting,
 it gives no code error at any corner, so the testbench now runs at trtol 2.
+
+Repairs after the first landing
+-------------------------------
+
+The review of the first landing listed eight repairs. Those done so far, with what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Repair
+     - Covered by
+   * - Whole-converter run within 30 minutes while six run at once
+     - CI run of commit 8f57729: 25.5 to 28.0 minutes a run, 32.4 minutes for the whole CI.
+       Table of changes tried in doc/simulation_cost.rst.
+   * - One simulator setting proven on the converter's own calibration
+     - ``make setting-check``: xtrtol 2 with bypass and a 50 ns tmax left 2 and 4 of 30 words one
+       step off a trtol 1, reltol 1e-4 run at tt. The comp bench still runs at its own reltol
+       1e-5 with pulse-fired latches; moving it onto the same setting, fired through clkgen,
+       is not done.
+   * - Every corner and sample starts
+     - Power-up from zero supplies; the adc bench fails on a failed stepping or a transient
+       operating point. All six CI runs started.
+   * - ``make sim`` prints the logs of both samples
+     - Makefile, tried on a fresh clone.
+   * - Ripple starts after the last ripple-free decision, power window before it
+     - tests/test_plan.py (first edge 60.5 ns after the last quiet decision, power window ends
+       before it).
+
+Not done: ripple margin (ripple16 is 1 LSB at every corner), the coarse-tap kick at ff_hot
+and the fine-tap settling, and the drawn comparator's MOSFET budget. They stand in
+signoff/pending.

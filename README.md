@@ -29,12 +29,12 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The comp and ladder rows were
-made by the clean-clone CI run of commit efe9371 (`signoff run signoff/adc.toml -j 8`). The
-whole-converter rows were made by runs of dowel/adcbench.py outside CI on the working tree that
-became commit 5552778 (the deck that CI runs, at tt with `make sim` and at the two other corners
-from the same deck generator), 2026-12-23. Offsets are after trim. A row not met, and every part
-not built yet, stands in signoff/pending with its reason.
+Every figure below is from the schematic (no layout is drawn yet). The whole-converter, comp and
+ladder rows were made by the clean-clone CI run of commit 8f57729 (`bash .ci/run` with an empty
+HOME, `signoff run signoff/adc.toml -j 8`, verdict SIGNOFF OPEN, 2026-12-23); the adc runs of that
+CI gave the same codes and figures as the runs outside CI on the same deck. The 2 MS/s row comes
+from `make fast` outside CI. Offsets are after trim. A row not met, and every part not built yet,
+stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -42,14 +42,14 @@ not built yet, stands in signoff/pending with its reason.
 | offset_residual_stretch | at most 0.6 mV | 0.67 | 1.08 | 0.52, not met (stretch) | comp bench |
 | trim_range_pos / neg | at least 15 mV | | | 16.4 / 16.6 (worst) | comp bench |
 | trim step | 1.0 to 1.25 mV (plan) | | 1.19 | 1.07 | comp bench, step_mv |
-| ladder_switch | at most 1 % | | 0.95 % | 0.83 % | ladder bench (ff_hot from a signoff sim run of 5552778) |
+| ladder_switch | at most 1 % | 0.86 % | 0.95 % | 0.83 % | ladder bench |
 | levels32_tt, levels32 | within 1 LSB | 1, 0 | 1, 0 | 1, 1 | adc bench, samples 1 and 2 |
 | ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench, always upward, no margin |
 | cal_cycles | at most 64 | 21.76 | 21.76 | 21.76 | adc bench |
 | power | at most 1.1 mW | 0.361, 0.373 | 0.334, 0.345 | 0.394, 0.407 | adc bench, 1 MS/s, all supplies |
 | levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast`, outside CI |
-| fine-tap settling at 440 ns | 0.31 mV (plan) | | 0.86 mV | 0.35 mV | ladder bench, not met |
-| coarse-tap kick at the decision | | | | 14.2 mV | ladder bench, open |
+| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.86 mV | 0.35 mV | ladder bench, not met |
+| coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.2 mV | ladder bench, open |
 
 Calibration ends 21.8 cycles after reset release at every corner, with trim words from -13 to +8 over the six runs.
 No two segments were ever selected together (overlap_ns 0), also in `make rearm`, which asserts
@@ -63,10 +63,11 @@ comparators of 38, 1266 in the logic cells, 68 in the ladder, 4 in the T/H and 1
 |---|---|---|
 | comp bench, one sample | 25 to 35 s | 0.2 GB |
 | ladder bench | 75 to 95 s | 0.9 GB |
-| adc bench, locked run (76.7 us), one sample, four to eight runs sharing 8 cores | 29 to 34 minutes | 1.8 GB |
+| adc bench, locked run (76.7 us), one sample, in the CI run above (six at once on 8 cores) | 25.5 to 28.0 minutes | 1.8 GB |
 | `make fast` (calibration and 32 levels at 2 MS/s, 44.6 us) | 23 minutes | 1.8 GB |
 | `make rearm` (reset in the search, 37.7 us) | 14 minutes | 1.8 GB |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 46 minutes | 1.8 GB |
+| CI, clean clone, `signoff run -j 8` with the planted fault | 32.4 minutes | not measured |
 
 The whole-converter deck starts from zero supplies, runs at `.options klu xtrtol=2 bypass=1`
 with a 50 ns step cap, and takes about 45,000 time points. How it got there from 108 minutes,
