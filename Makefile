@@ -6,6 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 VVP := build/cosim/cal_seq.vvp build/cosim/comp_seq.vvp
 ADC_RUNS := build/signoff/adc.sim.adc/spec/adc
+SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
 # the tight reference that a simulator setting of the adc bench is checked against
 REFERENCE_OPTIONS := klu xtrtol=1 reltol=1e-4
 
@@ -31,17 +32,17 @@ cells/adc_core.spice: tools/make_core.py
 # whole converter at one corner, both mismatch samples, codes and figures printed
 sim: all
 	signoff sim signoff/adc.toml adc --corner $(CORNER)
-	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+	$(SHOW_RUNS)
 
 # the 32 levels at 2 MS/s after calibration, for the stretch row levels32_2msps
 fast: all
 	ADC_BENCH_RUN=fast signoff sim signoff/adc.toml adc --corner $(CORNER)
-	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+	$(SHOW_RUNS)
 
 # reset asserted in the middle of the search: overlap_ns must stay 0
 rearm: all
 	ADC_BENCH_RUN=rearm signoff sim signoff/adc.toml adc --corner $(CORNER)
-	@for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+	$(SHOW_RUNS)
 
 # calibration at the adc bench's setting against the tight reference, words within one step
 setting-check: all

@@ -63,10 +63,10 @@ comparators of 38, 1266 in the logic cells, 68 in the ladder, 4 in the T/H and 1
 |---|---|---|
 | comp bench, one sample | 25 to 35 s | 0.2 GB |
 | ladder bench | 75 to 95 s | 0.9 GB |
-| adc bench, locked run (76.7 us), one sample, in the CI run above (six at once on 8 cores) | 25.5 to 28.0 minutes | 1.8 GB |
-| `make fast` (calibration and 32 levels at 2 MS/s, 44.6 us) | 23 minutes | 1.8 GB |
-| `make rearm` (reset in the search, 37.7 us) | 14 minutes | 1.8 GB |
-| `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 46 minutes | 1.8 GB |
+| adc bench, locked run (76.7 us), one sample, in the CI run above (six at once on 8 cores), against 30 minutes | 25.5 to 28.0 minutes | 1.8 GB (peak, from /usr/bin/time on the same deck outside CI; CI does not record memory) |
+| `make fast` (calibration and 32 levels at 2 MS/s, 44.6 us) | 23 minutes | not measured |
+| `make rearm` (reset in the search, 37.7 us) | 14 minutes | not measured |
+| `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 46 minutes | not measured |
 | CI, clean clone, `signoff run -j 8` with the planted fault | 32.4 minutes | not measured |
 
 The whole-converter deck starts from zero supplies, runs at `.options klu xtrtol=2 bypass=1`
