@@ -2,17 +2,17 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-# one ngspice a core, at most eight: six whole-converter runs and two block runs at once
+# one ngspice a core, at most eight: six whole-converter runs and two comparator runs at once
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 VVP := build/cosim/cal_seq.vvp build/cosim/comp_seq.vvp
 ADC_RUNS := build/signoff/adc.sim.adc/spec/adc
 SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
 # the tight reference that a simulator setting of the adc bench is checked against
-REFERENCE_OPTIONS := klu xtrtol=1 reltol=1e-4
+REFERENCE_OPTIONS := xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core sim fast rearm setting-check check test signoff clean
+.PHONY: all cosim core layout sim fast rearm setting-check check test signoff clean
 
-all: cosim core
+all: cosim core layout
 
 cosim: $(VVP)
 
@@ -25,6 +25,12 @@ build/cosim/comp_seq.vvp: rtl/cal_seq.sv benches/comp_seq.sv
 	iverilog -g2012 -o $@ $^
 
 core: cells/adc_core.spice
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/comparator.py $@
 
 cells/adc_core.spice: tools/make_core.py
 	$(PYTHON) tools/make_core.py $@
@@ -44,6 +50,22 @@ rearm: all
 	ADC_BENCH_RUN=rearm signoff sim signoff/adc.toml adc --corner $(CORNER)
 	$(SHOW_RUNS)
 
+# block benches at the crossed corners, once outside CI (doc/crossings.rst)
+CROSSINGS := ss_lowv_cold,ff_lowv_hot,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_SAMPLES ?= 10
+.PHONY: crossings crossings-comp crossings-blocks
+# 'make -k crossings' runs both halves even when one fails
+crossings: crossings-comp crossings-blocks
+
+# comp has no row in the configuration, so it runs with mismatch only when --samples is given
+crossings-comp: all
+	signoff sim benches/crossings.toml comp --corner $(CROSSINGS) --samples $(CROSSING_SAMPLES) -j 3 \
+		--out build/signoff/crossings-comp
+
+crossings-blocks: all
+	signoff sim benches/crossings.toml ladder th logic --corner $(CROSSINGS) -j 3 \
+		--out build/signoff/crossings-blocks
+
 # calibration at the adc bench's setting against the tight reference, words within one step
 setting-check: all
 	rm -rf build/setting
@@ -57,10 +79,17 @@ setting-check: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations at once: the drawn comparator's short runs beside the six long adc runs
+COMP_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo 2 || echo 1)
+ADC_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo $$(($(JOBS) - 2)) || echo 1)
+
 signoff: all
-	signoff run signoff/adc.toml -j $(JOBS)
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	signoff run signoff/comp.toml -j $(COMP_JOBS) > build/signoff-comp.log 2>&1 & comp=$$!; \
+	signoff run signoff/adc.toml -j $(ADC_JOBS); adc=$$?; \
+	wait $$comp; comp=$$?; \
+	echo "== signoff run signoff/comp.toml"; cat build/signoff-comp.log; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	[ $$adc -eq 0 ] && [ $$comp -eq 0 ]
 
 check: all test signoff
 

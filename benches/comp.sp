@@ -18,16 +18,17 @@ rrh vrefh_s vrefh 1
 ibias avdd ibias 10u
 xbias ibias nbias avdd 0 bias
 
-* clock and fire, 1 MHz then 5 MHz
-* Fire rises 10 ns after the falling clock edge and falls 10 ns after the rising one.
-vck1 ck1 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
-vck2 ck2 0 pulse(0 {dvdd} {tsw} 1n 1n 99n 200n)
-vfr1 fr1 0 pulse(0 {dvdd} 510n 1n 1n 499n 1u)
-vfr2 fr2 0 pulse(0 {dvdd} {tsw+110n} 1n 1n 99n 200n)
-bck clk_s 0 v = time < {tsw-100n} ? v(ck1) : v(ck2)
-bfr fire_s 0 v = time < {tsw-100n} ? v(fr1) : v(fr2)
+* clock, 1 MHz then 5 MHz, and fire from clkgen's input buffer and fire driver cells
+* The fire edge comes out of transistors, as in the converter, and not from a source
+* breakpoint. The whole clkgen made a run ten times longer (doc/simulation_cost.rst).
+* 27 pulses at 1 MHz in series with the 5 MHz clock that starts at tsw
+vck1 ck1 0 pulse(0 {dvdd} 0 1n 1n 499n 1u 27)
+vck2 clk_s ck1 pulse(0 {dvdd} {tsw} 1n 1n 99n 200n)
 rck clk_s clk 50
-rfr fire_s fire 50
+xckbuf clk 0 0 dvdd dvdd ck sky130_fd_sc_hd__buf_2
+xfiredrv ck 0 0 dvdd dvdd fire_c sky130_fd_sc_hd__inv_4
+* the other 14 fire inputs on fire_c (about 4.5 fF each) and 300 um of line
+cfire_load fire_c 0 110f
 vrst rst_s 0 pwl(0 0 2.2u 0 2.201u {dvdd})
 rrst rst_s rst_n 50
 
@@ -60,19 +61,15 @@ bref ref_s 0 v = v(lvl)
 rref ref_s ref 1.2k
 
 * device under test
-xdut vhold ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias comp_avdd 0 vrefh comparator
+xdut vhold ref cal cal_b fire_c trim4 trim3 trim2 trim1 trim0 outp outn nbias comp_avdd 0 vrefh comparator
 
 * SR latch
 xset outn qb 0 0 dvdd dvdd raw sky130_fd_sc_hd__nand2_1
 xrst outp raw 0 0 dvdd dvdd qb sky130_fd_sc_hd__nand2_1
 
-* Tight tolerances are needed. The latch resolves a few mV at the preamp output, and at the
-* default reltol the integration error moved its threshold by tens of mV.
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14
-
 .control
 set num_threads=1
-save dvdd vhold ref raw strobe fire clk trim0 trim1 trim2 trim3 trim4 cal done outp outn i(vcomp)
+save dvdd vhold ref raw strobe fire_c clk trim0 trim1 trim2 trim3 trim4 cal done outp outn i(vcomp)
 tran 2n 55u
 let dif = v(vhold) - v(ref)
 meas tran ts1 when v(strobe)=0.5 rise=1

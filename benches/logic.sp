@@ -278,10 +278,6 @@ bbbm bbm 0 v=((v(selcount) + v(selbcount)) > 0.5)*(((v(pre) > 0.5*{dvdd}) + (v(p
 
 .tran 10n {6.5*tclk} 0 50n
 
-* At the default trtol of 7, ngspice took steps through the register clock edge that left
-* two output flip-flops holding their old state at ss_cold. The converter runs at trtol 2.
-.options trtol=2
-
 .control
 set num_threads=1
 save dvdd clk trk trk_b fire_c fire_f sel_en reg_clk cal_int pre c3 c2 c1 c0 f3 f2 f1 f0 d7 d6 d5 d4 d3 d2 d1 d0 ovl bbm pre_b tclk_val vdd#branch sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 sel4 sel_b4 sel5 sel_b5 sel6 sel_b6 sel7 sel_b7 sel8 sel_b8 sel9 sel_b9 sel10 sel_b10 sel11 sel_b11 sel12 sel_b12 sel13 sel_b13 sel14 sel_b14 sel15 sel_b15

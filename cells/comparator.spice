@@ -19,8 +19,11 @@ xm2 d2 ref s2 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * source degeneration
 * Sized near 1/gm of the pair: the resistor rises at ss_cold where gm is high and falls at
 * ff_hot where gm is low, so the trim step I_unit*(1/gm + Rs) holds over corners.
-xrs1 s1 tail avss sky130_fd_pr__res_high_po_0p35 l=19.5
-xrs2 s2 tail avss sky130_fd_pr__res_high_po_0p35 l=19.5
+* Each is drawn as two equal segments of l=9.75 in series, interleaved with the other side's.
+xrs1a s1 sd1 avss sky130_fd_pr__res_high_po_0p35 l=9.75
+xrs1b sd1 tail avss sky130_fd_pr__res_high_po_0p35 l=9.75
+xrs2a s2 sd2 avss sky130_fd_pr__res_high_po_0p35 l=9.75
+xrs2b sd2 tail avss sky130_fd_pr__res_high_po_0p35 l=9.75
 
 * tail, 6 uA
 xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -28,10 +31,16 @@ xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 * loads, 125 kOhm each, tapped a quarter of the way down
 * Trim current enters at the tap, so only RLa converts it; a unit can then be four times
 * larger than it would be at the drain, which keeps the sink lengths reasonable.
+* RLa is one segment of l=30.5 and RLb (l=91.5) three in series, so that all eight segments
+* of the two loads are one unit and interdigitate.
 xrla1 avdd tap1 avss sky130_fd_pr__res_high_po_0p35 l=30.5
-xrlb1 tap1 d1 avss sky130_fd_pr__res_high_po_0p35 l=91.5
+xrlb1a tap1 rl1a avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb1b rl1a rl1b avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb1c rl1b d1 avss sky130_fd_pr__res_high_po_0p35 l=30.5
 xrla2 avdd tap2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
-xrlb2 tap2 d2 avss sky130_fd_pr__res_high_po_0p35 l=91.5
+xrlb2a tap2 rl2a avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb2b rl2a rl2b avss sky130_fd_pr__res_high_po_0p35 l=30.5
+xrlb2c rl2b d2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
 
 * kickback shunts
 * The latch fires a common-mode step into d1 and d2 that reaches inp and ref through the

@@ -145,31 +145,83 @@ it gives no code error at any corner, so the testbench now runs at trtol 2.
 Repairs after the first landing
 -------------------------------
 
-The review of the first landing listed eight repairs. Those done so far, with what covers them:
+The review of the first landing listed eight repairs. What covers each of them now:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 30 70
 
    * - Repair
      - Covered by
-   * - Whole-converter run within 30 minutes while six run at once
-     - CI run of commit 8f57729: 25.5 to 28.0 minutes a run, 32.4 minutes for the whole CI.
-       Table of changes tried in doc/simulation_cost.rst.
-   * - One simulator setting proven on the converter's own calibration
-     - ``make setting-check``: xtrtol 2 with bypass and a 50 ns tmax left 2 and 4 of 30 words one
-       step off a trtol 1, reltol 1e-4 run at tt. The comp bench still runs at its own reltol
-       1e-5 with pulse-fired latches; moving it onto the same setting, fired through clkgen,
-       is not done.
-   * - Every corner and sample starts
+   * - 1. Whole-converter run within 30 minutes while six run at once
+     - Met by the CI run of commit 8f57729 (25.5 to 28.0 minutes a run) at a setting with
+       bypass=1. Bypass was then found to freeze slow settling (below), and without it a run
+       is longer than 30 minutes. Listed as adc_run_time. doc/simulation_cost.rst.
+   * - 2. One simulator setting for every bench, proven on the converter
+     - ``[spice] options = "trtol=2 xtrtol=2"`` in signoff/adc.toml and signoff/comp.toml; the
+       adc bench adds the KLU solver and a 50 ns tmax. ``make setting-check`` at tt: 5 and 5 of
+       the 30 words one step off a trtol 1, reltol 1e-4 run, none by two. The comp bench fires
+       its comparator from clkgen's buffer and fire driver cells (listed as comp_fire_path).
+   * - 3. Every corner and sample starts
      - Power-up from zero supplies; the adc bench fails on a failed stepping or a transient
-       operating point. All six CI runs started.
-   * - ``make sim`` prints the logs of both samples
+       operating point (tests/test_adcbench.py).
+   * - 4. ``make sim`` prints the logs of both samples
      - Makefile, tried on a fresh clone.
-   * - Ripple starts after the last ripple-free decision, power window before it
-     - tests/test_plan.py (first edge 60.5 ns after the last quiet decision, power window ends
-       before it).
+   * - 5. Ripple starts after the last ripple-free decision, power window before it
+     - tests/test_plan.py.
+   * - 6. Ripple margin
+     - Not met. Attempt 1 (upper load resistors on vrefh) is recorded below and was rejected.
+       Listed as ripple_margin.
+   * - 7. Coarse-tap kick and fine-tap settling
+     - In the CI run of 8f57729 codes 17 and 238 took the right segment in every run at
+       ss_cold and ff_hot (a wrong coarse decision reads 223 or 240), and levels32 was within
+       1 LSB. The circuit is not mended. Listed as ladder_coarse_kick and ladder_settling.
+   * - 8. MOSFET budget of the drawn comparator
+     - 47 MOSFETs in the extracted comparator against a budget of 48 (doc/comparator_layout.rst).
+       The extracted cell is not yet in the adc run.
 
-Not done: ripple margin (ripple16 is 1 LSB at every corner), the coarse-tap kick at ff_hot
-and the fine-tap settling, and the drawn comparator's MOSFET budget. They stand in
-signoff/pending.
+The shared setting first held bypass=1 as well. On the block benches it moved the ladder's
+fine-tap settling at 440 ns from 0.46 to 1.66 mV at tt and the comp bench's residual at
+ff_hot sample 1 from 0.52 to 1.62 mV, against trtol 1 and reltol 1e-5 references, so bypass
+was dropped everywhere. KLU made the comp bench stop with "timestep too small" at the first
+level change, so only the adc bench uses it. It changes no tolerance.
+
+Upper load resistors on vrefh (rejected)
+----------------------------------------
+
+To give ripple16 margin, the upper load resistors (xrla1, xrla2) of every comparator were fed
+from vrefh instead of avdd. A cut of the fine path showed the load resistors carry about 90 %
+of the disturbance on the fine taps. One reviewer, who had no part in the change, checked it
+before any adoption. Whole-converter runs of the change (tt and ff_hot, sample 1, schematic,
+with bypass) read no ripple shift at all, but code 255 read 254 at tt and 253 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Number
+     - Severity
+   * - The pair leaves saturation at the top of the range at ff_hot, since its drains no
+       longer follow avdd.
+     - gain 2.17 against 2.71 at 1.55 V; gm/gds 11.5 against 85
+     - blocks levels32 and the saturation requirement
+   * - Offset drift over common mode at ff_hot grows with the trim word.
+     - +1.0 and -1.85 mV over 0.75 to 1.55 V; residual 1.53 and 1.62 mV
+     - blocks offset_residual
+   * - On t15 at ff with high res the +15 word does not cross within 40 mV.
+     - gain 0.99 at 1.50 V
+     - blocks
+   * - With vrefh up before avdd, tap1 forward-biases the sign pfet's well.
+     - 648 to 804 uA from vrefh
+     - blocks
+   * - The reference carries 187 to 236 uA, set by the trim words, through any routing
+       shared with the ladder top.
+     - 0.94 to 1.18 mV at 5 Ohm, 1.2 to 1.5 LSB at 20 Ohm
+     - erodes margin
+   * - The comp bench with the change slowed to a crawl at ff_hot.
+     - 0.37 us in 16 minutes
+     - blocks CI
+
+The change was not adopted. A second attempt would need the pair resized for the lower drain
+level, the sign pfet's well on vrefh and a separate vrefh line for the loads.

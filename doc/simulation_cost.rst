@@ -58,8 +58,42 @@ their own, 44.6 us and 37.7 us long.
 Settings
 --------
 
-The adc bench runs at ``.options klu xtrtol=2 bypass=1`` with a tmax of 50 ns. ngspice lowers
-trtol to 1 for XSPICE devices unless xtrtol is given. A setting counts only once the converter's
+Every bench runs at ``klu trtol=2 xtrtol=2``, given once in ``[spice] options`` of
+signoff/adc.toml and signoff/comp.toml, and the adc bench adds a tmax of 50 ns. ngspice lowers
+trtol to 1 for XSPICE devices unless xtrtol is given, so trtol=2 is the setting of the decks
+without XSPICE (ladder, T/H, logic) and xtrtol=2 that of the decks with the sequencer (comp,
+adc).
+
+``bypass=1`` was dropped again once the block benches ran on the shared setting. It skips a
+device whose terminal voltages moved less than reltol times the voltage, about 1.5 mV on a tap,
+so a slowly settling node freezes early. The ladder bench at tt, sample 1, against a tight
+reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder bench setting
+     - settle_440ns_mv
+     - coarse_kick_mv
+   * - trtol 1, reltol 1e-5, no bypass (reference)
+     - 0.455
+     - 0.157
+   * - ngspice defaults
+     - 0.460
+     - 0.169
+   * - klu trtol=2, no bypass
+     - 0.457
+     - 0.159
+   * - trtol=2 bypass=1, no klu
+     - 1.64
+     - 0.62
+   * - klu trtol=2 bypass=1
+     - 1.66
+     - 0.83
+
+The calibration check passed with bypass because the fine string sits still on segment 8
+during the search, but in conversion the taps settle after every segment change, so bypass is
+not used anywhere. A setting counts only once the converter's
 own calibration gives the same 30 trim words as a reference run at xtrtol 1 and reltol 1e-4,
 each word within one step (``make setting-check``, script dowel/settingcheck.py). A word next to
 a step boundary may land either side at the same residual, while two steps is a wrong decision.
@@ -188,3 +222,44 @@ tanh of a sine, 1 ns from 10 to 90 %) has no breakpoints and took 2849 points ag
 the 6 us cut. At xtrtol 2 it read code 17 where its own trtol 1, reltol 1e-4 reference read 20,
 while the PWL source read 20 at both settings (the cut's comparators are untrimmed, so these
 codes are not the converter's). The PWL source stays.
+
+The comp bench on the shared setting
+------------------------------------
+
+The comp bench used to run at reltol 1e-5 with its latch fired by pulse sources, whose corners
+are breakpoints, so it could not show what the converter's setting does to a decision. It now
+runs at the shared setting and its comparator is fired by clkgen's fire_c, loaded like the
+other 14 comparators on that line. One run of tt sample 1 in each form, all three started
+together on a loaded machine, still with bypass=1 in the setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comp bench
+     - Points
+     - Iterations
+     - Seconds
+     - residual_mv
+   * - reltol 1e-5, pulse fire (as before)
+     - 211720
+     - 5780889
+     - 278
+     - 0.13
+   * - shared setting, pulse fire
+     - 43958
+     - 243954
+     - 15
+     - 0.43
+   * - shared setting, fired through clkgen
+     - 132643
+     - 1647070
+     - 515
+     - 0.64
+
+The clock generator's kit cells make an iteration five times dearer than the comparator alone
+and triple the points. Without bypass and KLU, a run fired through the whole clkgen was still
+going after 4 minutes, while one fired from clkgen's input buffer (buf_2) and fire driver
+(inv_4) alone took 28 s, 40962 points and 136937 iterations. Sixty comp runs a CI (thirty
+schematic, thirty extracted) would have cost more than the six adc runs, so the comp bench
+fires from those two cells. Its fire edge still comes out of transistors and not from a
+source breakpoint.

@@ -25,8 +25,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 # from zero, so this should never happen; gmin stepping that completes is a converged operating point.
 FALLBACK = re.compile(r"stepping failed|transient op", re.I)
 
-# Proven against a trtol 1, reltol 1e-4 run of the converter's own calibration (doc/simulation_cost.rst).
-OPTIONS = "klu xtrtol=2 bypass=1"
+# The simulator setting comes from [spice] options of the configuration, through the header, and was proven
+# against a trtol 1, reltol 1e-4 run of the converter's own calibration (doc/simulation_cost.rst).
 TMAX = "50n"
 
 
@@ -47,11 +47,24 @@ def circuit_text():
     return "\n".join(core if line.startswith(".include ../cells/adc_core.spice") else line for line in lines)
 
 
-def control_lines(plan, options, tmax):
+def header_options(text):
+    """The simulator options that signoff's header sets, less the seed."""
+    words = []
+    for line in text.splitlines():
+        if re.match(r"^\s*\.options?\b", line, re.I):
+            words += [word for word in line.split()[1:] if not word.lower().startswith("seed=")]
+    if not words:
+        raise BenchError("the header sets no simulator options: give them in [spice] options of the configuration")
+    return " ".join(words)
+
+
+def control_lines(plan, override, tmax):
     """The transient, stopped at each phase boundary to print what the phase cost."""
     bounds = plan.phase_bounds()
-    lines = [f".options {options}", ".control", "set num_threads=1", "set filetype=binary",
-             "save " + " ".join(SAVED)]
+    # KLU solves the 2500-MOSFET matrix fastest. It changes no tolerance, so the setting stays the
+    # configuration's. A later .options line wins over the header's, which the setting check uses.
+    lines = [".options klu"] + ([f".options {override}"] if override else [])
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(SAVED)]
     # 'delete all' also drops stops still to come, so each stop is set once the one before has fired
     if len(bounds) > 1:
         lines.append(f"stop when time > {bounds[0][2]:.9g}")
@@ -66,7 +79,7 @@ def control_lines(plan, options, tmax):
     return lines
 
 
-def deck(plan, header, netlist, kit, minutes, options=OPTIONS, tmax=TMAX):
+def deck(plan, header, netlist, kit, minutes, override=None, tmax=TMAX):
     stimulus = [
         f"vclk_src clk_src 0 {pwl_text(plan.clock_pwl())}",
         f"vrst_src rst_n 0 {pwl_text(plan.reset_pwl())}",
@@ -76,7 +89,7 @@ def deck(plan, header, netlist, kit, minutes, options=OPTIONS, tmax=TMAX):
     ]
     return "\n".join([f"* adc bench, {plan.kind} run, {minutes} minutes allowed", f".include {header}",
                       f".include {netlist}", f".include {kit}", circuit_text(), *stimulus,
-                      *control_lines(plan, options, tmax), ".end", ""])
+                      *control_lines(plan, override, tmax), ".end", ""])
 
 
 def run_ngspice(folder, text, minutes):
@@ -205,11 +218,15 @@ def main():
     kind = os.environ.get("ADC_BENCH_RUN", "main")
     plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")),
                 kind=kind)
-    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "55"))
-    options = os.environ.get("ADC_BENCH_OPTIONS", OPTIONS)
+    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "85"))
+    override = os.environ.get("ADC_BENCH_OPTIONS")
     tmax = os.environ.get("ADC_BENCH_TMAX", TMAX)
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    text = deck(plan, environment("HEADER"), environment("NETLIST"), kit, minutes, options, tmax)
+    header = environment("HEADER")
+    options = header_options(Path(header).read_text()) + " klu"
+    if override:
+        options += f", then {override}"
+    text = deck(plan, header, environment("NETLIST"), kit, minutes, override, tmax)
     log_text = run_ngspice(folder, text, minutes)
     costs = phase_costs(log_text, [name for name, _, _ in plan.phase_bounds()])
     waves = rawfile.read(folder / "adc.raw")

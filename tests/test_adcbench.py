@@ -32,14 +32,15 @@ def test_phase_costs_refuse_a_missing_phase_or_figure_or_a_shrinking_total():
 
 def test_control_stops_at_each_phase_boundary():
     plan = Plan(0.75, 1.55, 1.8)
-    lines = adcbench.control_lines(plan, "klu", "50n")
+    lines = adcbench.control_lines(plan, "xtrtol=1", "50n")
     stops = [index for index, line in enumerate(lines) if line.startswith("stop when")]
     assert [lines[index] for index in stops] == ["stop when time > 2.8e-05", "stop when time > 6e-05"]
     assert lines.count("resume") == 2
     # the second stop is set after the first has fired and been deleted
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert stops[0] < tran < lines.index("delete all") < stops[1]
-    assert lines[0] == ".options klu"
+    assert lines[:2] == [".options klu", ".options xtrtol=1"]
+    assert adcbench.control_lines(plan, None, "50n")[:2] == [".options klu", ".control"]
     assert any(line.startswith("tran 1n 7.67e-05 0 50n") for line in lines)
 
 
@@ -59,3 +60,12 @@ def test_a_fallen_back_operating_point_is_caught():
     assert not adcbench.FALLBACK.search("Initial Transient Solution\nUsing KLU as Direct Linear Solver")
     assert not adcbench.FALLBACK.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed")
 
+
+
+def test_options_come_from_the_header():
+    header = ".param MC_MM_SWITCH=0\n.option seed=3 klu trtol=2 xtrtol=2 bypass=1\n.temp 27\n"
+    assert adcbench.header_options(header) == "klu trtol=2 xtrtol=2 bypass=1"
+    with pytest.raises(adcbench.BenchError):
+        adcbench.header_options(".option seed=3\n.temp 27\n")
+    with pytest.raises(adcbench.BenchError):
+        adcbench.header_options("")

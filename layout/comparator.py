@@ -1,0 +1,516 @@
+#!/usr/bin/env python3
+"""Draw the comparator cell (cells/comparator.spice) in SKY130 and write it as GDS.
+
+Usage: python3 layout/comparator.py build/gds/comparator.gds
+
+The cell is built in rows, bottom to top: the resistors, the input pair with the tail, the trim
+array with its enables, the NMOS of the latch, buffers and input switches, then their PMOS.
+Each row is wired through the channel above it: metal-1 stubs rise from the terminals to one
+metal-2 track a net, and nets that meet in more than one channel run on metal-3 verticals.
+The resistor row also reaches down into a channel of its own below it.
+"""
+
+import sys
+
+import klayout.db as db
+
+LAYER = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "capm": (89, 44),
+}
+TEXT = {"m2": (69, 5), "m3": (70, 5)}
+
+PORTS = "vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias avdd avss vrefh".split()
+TRACK = 0.55        # pitch of the metal-2 tracks in a channel
+M3_PITCH = 0.8      # pitch of the metal-3 verticals
+X0 = 3.0            # left edge of the rows; the avss spine lies left of it
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("comparator")
+stubs = []          # (channel, net, x, y): a metal-1 stub from y to the net's track in the channel
+extra = {}          # net: [y] where its metal-3 vertical must also reach
+blocked = []        # boxes that no metal-3 vertical may cross
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*LAYER[layer])).insert(box)
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """As many square cuts as fit in the box, centred in it."""
+    nx = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
+    sx = snap((x1 + x2) / 2 - ((nx - 1) * (size + space) + size) / 2)
+    sy = snap((y1 + y2) / 2 - ((ny - 1) * (size + space) + size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = sx + i * (size + space), sy + j * (size + space)
+            rect(layer, x, y, x + size, y + size)
+
+
+def via1(x, y):
+    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(x, y):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect("m3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def via3(x, y):
+    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def contact_column(x, y1, y2, metal=True):
+    """licon, li and (with metal) mcon and metal 1 along a source or drain at x, from y1 to y2."""
+    cuts("licon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.17)
+    rect("li", x - 0.085, y1 - 0.08, x + 0.085, y2 + 0.08)
+    if metal:
+        cuts("mcon", x - 0.085, y1 + 0.03, x + 0.085, y2 - 0.03, 0.17, 0.19)
+        rect("m1", x - 0.13, y1 - 0.06, x + 0.13, y2 + 0.06)
+
+
+def mos(kind, xg, y0, w, l, d, g, s, flip=False, down=(), up=True, implant=True):
+    """A transistor with a vertical gate at xg, its channel from y0 to y0 + w, and the gate
+    contact above. Source left and drain right, or the other way when flipped. Terminals whose
+    nets are in down go to the rail below; the others get stubs up (unless up is False).
+    Returns (x of the left diffusion edge, x of the right one, top of the gate pad)."""
+    reach = max(0.5, l / 2 + 0.2)
+    xs, xd = (xg + reach, xg - reach) if flip else (xg - reach, xg + reach)
+    x1, x2 = xg - reach - 0.145, xg + reach + 0.145
+    rect("diff", x1, y0, x2, y0 + w)
+    if implant:
+        rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + w + 0.125)
+    pad = max(l, 0.35)
+    yp = y0 + w + 0.16
+    rect("poly", xg - l / 2, y0 - 0.13, xg + l / 2, yp)
+    rect("poly", xg - pad / 2, yp, xg + pad / 2, yp + 0.33)
+    yc = yp + 0.165
+    rect("licon", xg - 0.085, yc - 0.085, xg + 0.085, yc + 0.085)
+    rect("npc", xg - max(pad / 2, 0.185) - 0.01, yc - 0.195, xg + max(pad / 2, 0.185) + 0.01, yc + 0.195)
+    rect("li", xg - 0.175, yc - 0.085, xg + 0.175, yc + 0.085)
+    terminals = [(xs, s), (xd, d)]
+    for x, net in terminals:
+        contact_column(x, y0 + 0.06, y0 + w - 0.06, metal=up or net in down)
+    if up or g in down:
+        rect("mcon", xg - 0.085, yc - 0.085, xg + 0.085, yc + 0.085)
+        rect("m1", xg - 0.13, yc - 0.145, xg + 0.13, yc + 0.145)
+    top_y = yp + 0.33
+    for x, net, y in [(xs, s, y0 + w - 0.06), (xd, d, y0 + w - 0.06), (xg, g, yc)]:
+        if net in down:
+            rail_stub(x, y0 + 0.2, net)
+        elif up:
+            stubs.append([None, net, x, y])
+    return x1, x2, top_y
+
+
+rails = {}          # row: (y of the rail's centre, {net: [x1, x2]})
+
+
+def rail_stub(x, y, net):
+    """Metal 1 from a terminal down to the rail of the current row."""
+    yr = ROW["rail"]
+    rect("m1", x - 0.13, yr, x + 0.13, y)
+
+
+RAILS = []
+
+
+def tap_strip(x1, x2, y, net, kind):
+    """A substrate (p) or well (n) tap along a row, with its metal-1 rail on net."""
+    RAILS.append((x1, x2, y, net))
+    rect("tap", x1, y - 0.205, x2, y + 0.205)
+    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.17)
+    rect("li", x1 + 0.05, y - 0.085, x2 - 0.05, y + 0.085)
+    cuts("mcon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.19)
+    rect("m1", x1, y - 0.165, x2, y + 0.165)
+
+
+def ring_side(bx):
+    """One side of a tap ring: tap, li, and licons clear of the corners."""
+    rect("tap", *bx)
+    rect("li", bx[0] + 0.12, bx[1] + 0.12, bx[2] - 0.12, bx[3] - 0.12)
+    if bx[2] - bx[0] > bx[3] - bx[1]:
+        cuts("licon", bx[0] + 0.6, bx[1] + 0.12, bx[2] - 0.6, bx[3] - 0.12, 0.17, 0.34)
+    else:
+        cuts("licon", bx[0] + 0.12, bx[1] + 0.6, bx[2] - 0.12, bx[3] - 0.6, 0.17, 0.34)
+
+
+# ---------------------------------------------------------------------------------------------
+# channels: metal-2 tracks, one a net, fed by the stubs of the row below (or, for the channel
+# under the resistors, of the row above)
+
+channels = []       # [y bottom, [nets], {net: y}]
+
+
+def open_channel(y, nets, below=False):
+    """Tracks for nets from y up. Returns the channel's top."""
+    order = sorted(dict.fromkeys(nets))
+    tracks = {net: y + 0.5 + n * TRACK for n, net in enumerate(order)}
+    channels.append({"tracks": tracks, "below": below})
+    return y + 0.5 + len(order) * TRACK + 0.3
+
+
+def row_nets():
+    return [net for ch, net, x, y in stubs if ch is None]
+
+
+def bind(index):
+    for stub in stubs:
+        if stub[0] is None:
+            stub[0] = index
+
+
+# ---------------------------------------------------------------------------------------------
+# resistors
+
+def resistor_array(x0, yb, length, plan):
+    """Stripes of res_high_po_0p35 at a pitch of 0.83, each (top net, bottom net).
+    Returns the x of each stripe and the array's top."""
+    pitch, head = 0.83, 2.08
+    xs = [x0 + n * pitch for n in range(len(plan))]
+    yt = yb + 2 * head + length
+    for x, (net_top, net_bottom) in zip(xs, plan):
+        rect("poly", x - 0.175, yb, x + 0.175, yt)
+        rect("polyres", x - 0.175, yb + head, x + 0.175, yt - head)
+        rect("npc", x - 0.27, yb - 0.095, x + 0.27, yt + 0.095)
+        for y1, y2, net, sign in ((yb + 0.08, yb + head, net_bottom, -1), (yt - head, yt - 0.08, net_top, 1)):
+            rect("licon", x - 0.095, y1, x + 0.095, y2)
+            rect("li", x - 0.175, y1 - 0.08 * (sign < 0) - 0.0, x + 0.175, y2 + 0.08 * (sign < 0))
+            cuts("mcon", x - 0.085, y1 + 0.01, x + 0.085, y2 - 0.01, 0.17, 0.19)
+            rect("m1", x - 0.125, y1 - 0.07, x + 0.125, y2 + 0.07)
+            stubs.append(["R" + ("t" if sign > 0 else "b"), net, x, y2 if sign > 0 else y1])
+    rect("psdm", xs[0] - 0.285, yb - 0.11, xs[-1] + 0.285, yt + 0.11)
+    rect("rpm", xs[0] - 0.635, yb - 0.2, xs[-1] + 0.635, yt + 0.2)
+    return xs, yt
+
+
+# ---------------------------------------------------------------------------------------------
+# floorplan
+
+ROW = {}
+y = 0.0
+
+# channel under the resistors
+c0_nets = ["avss", "tap1", "m1b", "tap2", "m2b", "n1", "n2"]
+y_r = open_channel(y, c0_nets, below=True) + 0.3
+
+# resistors: eight load segments of l=30.5, interdigitated so that each side's four segments
+# and its tap segment share a centroid (A B B A B A A B, side 1 = A), dummies at the ends; the
+# degeneration in segments of l=9.75, A B B A, dummies at the ends.
+x_load = X0 + 7.0
+load = [("avss", "avss"),
+        ("m1a", "tap1"), ("d2", "m2b"), ("m2a", "m2b"), ("avdd", "tap1"),
+        ("avdd", "tap2"), ("m1a", "m1b"), ("d1", "m1b"), ("m2a", "tap2"),
+        ("avss", "avss")]
+xs_load, yt_load = resistor_array(x_load, y_r, 30.5, load)
+x_deg = xs_load[-1] + 3.0
+degeneration = [("avss", "avss"), ("s1", "n1"), ("s2", "n2"), ("tail", "n2"), ("tail", "n1"), ("avss", "avss")]
+xs_deg, yt_deg = resistor_array(x_deg, y_r, 9.75, degeneration)
+x_right = xs_deg[-1] + 1.0
+
+# kickback shunts: 5 x 5 um MIM capacitors over the load array, bottom plates on avss reaching
+# the avss spine, top plates up to metal 4
+cap_x = x_load - 1.0
+cap_top_pins = {}
+for n, net in enumerate(("d1", "d2")):
+    cy = y_r + 6.0 + n * 12.0
+    rect("m3", 0.3, cy - 0.4, cap_x + 5.4, cy + 5.4)
+    rect("capm", cap_x, cy, cap_x + 5.0, cy + 5.0)
+    cuts("via3", cap_x + 0.4, cy + 0.4, cap_x + 4.6, cy + 4.6, 0.2, 0.2)
+    rect("m4", cap_x + 0.2, cy + 0.2, cap_x + 4.8, cy + 4.8)
+    cap_top_pins[net] = cy + 2.5 + (n * 2 - 1) * 1.0
+    blocked.append(db.DBox(0.0, cy - 0.8, cap_x + 5.8, cy + 5.8))
+
+for stub in stubs:
+    stub[0] = 0 if stub[0] == "Rb" else None
+y = open_channel(max(yt_load, yt_deg) + 0.4, row_nets())
+bind(1)
+
+# ---- row A: tail, and the input pair in its own p-well on tail inside a deep n-well
+ROW["rail"] = y + 0.4
+y0 = y + 1.2
+x = X0 + 1.5
+x1, x2, _ = mos("n", x + 1.345, y0, 6.0, 2.0, "tail", "nbias", "avss", down=("avss",))
+tap_strip(X0 - 2.0, x2 + 0.3, ROW["rail"], "avss", "p")
+top_a = y0 + 6.0 + 0.5
+
+# the pair: islands D A B B A D, one finger each (w=4, l=1), the right half mirrored
+dn_x1 = x2 + 4.5
+dn_y1 = y + 0.4
+hole = 1.1                      # deep n-well beyond the n-well ring's hole
+ring_in = dn_x1 + hole          # inner edge of the n-well ring
+ptap_x = ring_in + 0.45         # p-tap ring (tail) inside
+isl_y = dn_y1 + hole + 0.45 + 0.41 + 0.6
+w_pair, l_pair, pitch = 4.0, 1.0, 2.2
+fingers = [("dummy", False), ("A", False), ("B", False), ("B", True), ("A", True), ("dummy", True)]
+xg0 = ptap_x + 0.41 + 0.6 + 0.845
+pad_top = isl_y
+gates = []
+for n, (role, flip) in enumerate(fingers):
+    xg = xg0 + n * pitch
+    gates.append(xg)
+    if role == "dummy":
+        xa, xb, pad_top = mos("nlvt", xg, isl_y, w_pair, l_pair, "tail", "tail", "tail", flip=flip, up=False, implant=False)
+    else:
+        d, g, s = ("d1", "inp", "s1") if role == "A" else ("d2", "ref", "s2")
+        xa, xb, pad_top = mos("nlvt", xg, isl_y, w_pair, l_pair, d, g, s, flip=flip, implant=False)
+x_last = xg0 + 5 * pitch + 0.845
+ptap_top = pad_top + 0.6
+# p-tap ring on tail
+pt = (ptap_x, isl_y - 0.6 - 0.41, x_last + 0.6, ptap_top + 0.41)
+for bx in ((pt[0], pt[1], pt[0] + 0.41, pt[3]), (pt[2], pt[1], pt[2] + 0.41, pt[3]),
+           (pt[0], pt[1], pt[2] + 0.41, pt[1] + 0.41), (pt[0], pt[3] - 0.41, pt[2] + 0.41, pt[3])):
+    ring_side(bx)
+    rect("psdm", bx[0] - 0.125, bx[1] - 0.125, bx[2] + 0.125, bx[3] + 0.125)
+rect("nsdm", xg0 - 0.97, isl_y - 0.125, x_last + 0.125, isl_y + w_pair + 0.125)
+rect("lvtn", xg0 - 1.025, isl_y - 0.18, x_last + 0.18, isl_y + w_pair + 0.18)
+# the dummies' gates, sources and drains on the ring
+for xg in (gates[0], gates[-1]):
+    for xc in (xg - 0.7, xg, xg + 0.7):
+        rect("li", xc - 0.085, isl_y + w_pair - 0.2, xc + 0.085, pt[3] - 0.12)
+# the ring's stub to tail, at its right side
+xr = pt[2] + 0.205
+rect("mcon", xr - 0.085, pt[3] - 0.29, xr + 0.085, pt[3] - 0.12)
+rect("m1", xr - 0.13, pt[3] - 0.35, xr + 0.13, pt[3] - 0.06)
+stubs.append([None, "tail", xr, pt[3] - 0.2])
+# deep n-well and the n-well ring on avdd
+dn_x2 = pt[2] + 0.41 + 0.45 + hole
+dn_y2 = pt[3] + 0.45 + hole
+rect("dnwell", dn_x1, dn_y1, dn_x2, dn_y2)
+for bx in ((dn_x1 - 0.5, dn_y1 - 0.5, dn_x1 + hole, dn_y2 + 0.5), (dn_x2 - hole, dn_y1 - 0.5, dn_x2 + 0.5, dn_y2 + 0.5),
+           (dn_x1 - 0.5, dn_y1 - 0.5, dn_x2 + 0.5, dn_y1 + hole), (dn_x1 - 0.5, dn_y2 - hole, dn_x2 + 0.5, dn_y2 + 0.5)):
+    rect("nwell", *bx)
+nt = (dn_x1 - 0.5 + 0.6, dn_y1 - 0.5 + 0.6, dn_x2 + 0.5 - 0.6, dn_y2 + 0.5 - 0.6)
+for bx in ((nt[0], nt[1], nt[0] + 0.41, nt[3]), (nt[2] - 0.41, nt[1], nt[2], nt[3]),
+           (nt[0], nt[1], nt[2], nt[1] + 0.41), (nt[0], nt[3] - 0.41, nt[2], nt[3])):
+    ring_side(bx)
+rect("nsdm", nt[0] - 0.125, nt[1] - 0.125, nt[2] + 0.125, nt[1] + 0.41 + 0.125)
+rect("nsdm", nt[0] - 0.125, nt[3] - 0.41 - 0.125, nt[2] + 0.125, nt[3] + 0.125)
+rect("nsdm", nt[0] - 0.125, nt[1] - 0.125, nt[0] + 0.41 + 0.125, nt[3] + 0.125)
+rect("nsdm", nt[2] - 0.41 - 0.125, nt[1] - 0.125, nt[2] + 0.125, nt[3] + 0.125)
+xr = nt[2] - 0.205
+rect("mcon", xr - 0.085, nt[3] - 0.29, xr + 0.085, nt[3] - 0.12)
+rect("m1", xr - 0.13, nt[3] - 0.35, xr + 0.13, nt[3] - 0.06)
+stubs.append([None, "avdd", xr, nt[3] - 0.2])
+top_a = max(top_a, dn_y2 + 0.5)
+x_right = max(x_right, dn_x2 + 0.5)
+y = open_channel(top_a + 0.3, row_nets())
+bind(2)
+
+# ---- row B: the trim sinks in one array of vertical columns under one gate (l=20), the
+# units of a sink that sit together forming one channel: D u3 u2 u1 u0 uh u1 u2 u3 D
+ROW["rail"] = y + 0.4
+yb = y + 1.2
+sd = 0.33
+columns = [("dummy", 0.84), ("u3", 3.36), ("u2", 1.68), ("u1", 0.84), ("u0", 0.84), ("uh", 0.5),
+           ("u1", 0.84), ("u2", 1.68), ("u3", 3.36), ("dummy", 0.84)]
+gap = 0.45
+xc = X0 + 1.8
+col_x = []
+for net, w in columns:
+    col_x.append((xc, xc + w, net))
+    xc += w + gap
+xa, xb = col_x[0][0], col_x[-1][1]
+yt = yb + 2 * sd + 20.0
+for x1, x2, net in col_x:
+    rect("diff", x1, yb, x2, yt)
+    xm = (x1 + x2) / 2
+    for ya, yz in ((yb + 0.06, yb + 0.23), (yt - 0.23, yt - 0.06)):
+        cuts("licon", x1 + 0.14, ya, x2 - 0.14, yz, 0.17, 0.17)
+        rect("li", x1 + 0.04, ya, x2 - 0.04, yz)
+    if net != "dummy":
+        rect("mcon", xm - 0.085, yb + 0.06, xm + 0.085, yb + 0.23)
+        rect("m1", xm - 0.13, ROW["rail"], xm + 0.13, yb + 0.29)
+        rect("mcon", xm - 0.085, yt - 0.23, xm + 0.085, yt - 0.06)
+        rect("m1", xm - 0.13, yt - 0.29, xm + 0.13, yt)
+        stubs.append([None, net, xm, yt - 0.1])
+rect("nsdm", xa - 0.125, yb - 0.125, xb + 0.125, yt + 0.125)
+rect("poly", xa - 0.9, yb + sd, xb + 0.9, yb + sd + 20.0)
+for xp, dummy in ((xa - 0.5, col_x[0]), (xb + 0.5, col_x[-1])):
+    cuts("licon", xp - 0.085, yb + sd + 0.3, xp + 0.085, yb + sd + 19.7, 0.17, 0.34)
+    rect("npc", xp - 0.2, yb + sd + 0.2, xp + 0.2, yb + sd + 19.8)
+    rect("li", xp - 0.085, yb + 0.06, xp + 0.085, yt - 0.06)
+    for ya, yz in ((yb + 0.06, yb + 0.23), (yt - 0.23, yt - 0.06)):
+        rect("li", min(xp, dummy[0]), ya, max(xp, dummy[1]), yz)
+xp = xb + 0.5
+rect("mcon", xp - 0.085, yt - 1.2, xp + 0.085, yt - 1.03)
+rect("m1", xp - 0.13, yt - 1.26, xp + 0.13, yt - 0.97)
+stubs.append([None, "nbias", xp, yt - 1.1])
+# enables, the half unit's enable and the NMOS of the sign steering
+x = xb + 2.2
+for d, g, s in (("tsum", "trim3", "u3"), ("tsum", "trim2", "u2"), ("tsum", "trim1", "u1"), ("tsum", "trim0", "u0"),
+                ("tsum", "cal_b", "uh"), ("tap2", "trim4", "tsum")):
+    x1, x2, _ = mos("n", x, yb, 0.42, 0.15, d, g, s)
+    x = x2 + 0.75 + 0.645
+tap_strip(X0 - 2.0, x - 0.645, ROW["rail"], "avss", "p")
+x_right = max(x_right, x)
+y = open_channel(yt + 0.4, row_nets())
+bind(3)
+
+# ---- row D: NMOS of the input switches, buffers and latch (mirrored about the clock device)
+ROW["rail"] = y + 0.4
+y0 = y + 1.0
+x = X0 + 1.5
+nmos = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "ref", False),
+        ("xmon1", 0.42, 0.15, "outp", "ba", "avss", False), ("xmbn1", 0.42, 0.15, "ba", "la", "avss", False),
+        ("xmn1", 1.0, 0.5, "la", "lb", "x1", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
+        ("xmlt", 1.0, 0.15, "lt", "fire", "avss", False),
+        ("xml2", 2.0, 1.0, "x2", "d2", "lt", True), ("xmn2", 1.0, 0.5, "lb", "la", "x2", True),
+        ("xmbn2", 0.42, 0.15, "bb", "lb", "avss", True), ("xmon2", 0.42, 0.15, "outn", "bb", "avss", True)]
+top_d = y0
+for name, w, l, d, g, s, flip in nmos:
+    reach = max(0.5, l / 2 + 0.2)
+    x += reach + 0.145
+    x1, x2, t = mos("n", x, y0, w, l, d, g, s, flip=flip, down=("avss",))
+    top_d = max(top_d, t)
+    x = x2 + 0.75
+tap_strip(X0 - 2.0, x, ROW["rail"], "avss", "p")
+x_right = max(x_right, x)
+y = open_channel(top_d + 0.3, row_nets())
+bind(4)
+
+# ---- row E: PMOS; the input switches in their own n-well on vrefh, the rest on avdd
+ROW["rail"] = y + 0.5
+y0 = y + 1.3
+x = X0 + 1.5
+top_e = y0
+for name, w, l, d, g, s, flip in (("xsvp", 2.0, 0.15, "inp", "cal", "vin", False),
+                                  ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)):
+    x += 0.645
+    x1, x2, t = mos("p", x, y0, w, l, d, g, s, flip=flip)
+    top_e = max(top_e, t)
+    x = x2 + 0.75
+x_vrefh = x - 0.3
+tap_strip(X0 - 0.5, x_vrefh, ROW["rail"], "vrefh", "n")
+rect("m1", x_vrefh - 0.26, ROW["rail"], x_vrefh, top_e)
+stubs.append([None, "vrefh", x_vrefh - 0.13, top_e - 0.2])
+rect("nwell", X0 - 0.8, ROW["rail"] - 0.6, x_vrefh + 0.5, top_e + 0.3)
+x_well = x_vrefh + 0.5 + 1.4
+x = x_well + 0.7
+pmos = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0.15, "ba", "la", "avdd", False),
+        ("xmr3", 0.42, 0.15, "x1", "fire", "avdd", False), ("xmr1", 0.42, 0.15, "la", "fire", "avdd", False),
+        ("xmp1", 1.0, 0.5, "la", "lb", "avdd", False),
+        ("xmp2", 1.0, 0.5, "lb", "la", "avdd", True), ("xmr2", 0.42, 0.15, "lb", "fire", "avdd", True),
+        ("xmr4", 0.42, 0.15, "x2", "fire", "avdd", True), ("xmbp2", 0.42, 0.15, "bb", "lb", "avdd", True),
+        ("xmop2", 0.84, 0.15, "outn", "bb", "avdd", True), ("xmsp", 0.42, 0.15, "tap1", "trim4", "tsum", False)]
+for name, w, l, d, g, s, flip in pmos:
+    reach = max(0.5, l / 2 + 0.2)
+    x += reach + 0.145
+    x1, x2, t = mos("p", x, y0, w, l, d, g, s, flip=flip, down=("avdd",))
+    top_e = max(top_e, t)
+    x = x2 + 0.75
+x_right = max(x_right, x)
+tap_strip(x_well + 0.3, x_right + 4.0, ROW["rail"], "avdd", "n")
+rect("nwell", x_well, ROW["rail"] - 0.6, x_right + 4.3, top_e + 0.3)
+y = open_channel(top_e + 0.6, row_nets())
+bind(5)
+y_top = y
+
+# ---------------------------------------------------------------------------------------------
+# wiring: tracks, metal-3 verticals and the supply spines
+
+x_avdd = x_right + 6.0
+spine = {"avss": 0.8, "avdd": x_avdd}
+for net, x in spine.items():
+    rect("m3", x - 0.5, 0.0, x + 0.5, y_top)
+    blocked.append(db.DBox(x - 1.0, 0.0, x + 1.0, y_top))
+
+# the rails of the NMOS rows reach the avss spine, the avdd rail the avdd spine
+for x1, x2, yr, net in RAILS:
+    if net == "avss":
+        xs = spine[net]
+        rect("m1", xs - 0.3, yr - 0.165, x1, yr + 0.165)
+        via1(xs + 0.2, yr)
+        via2(xs - 0.2, yr)
+        rect("m2", xs - 0.3, yr - 0.16, xs + 0.3, yr + 0.16)
+    elif net == "avdd":
+        xs = spine[net]
+        rect("m1", x2, yr - 0.165, xs + 0.3, yr + 0.165)
+        via1(xs - 0.2, yr)
+        via2(xs + 0.2, yr)
+        rect("m2", xs - 0.3, yr - 0.16, xs + 0.3, yr + 0.16)
+
+places = {}         # net: [(channel, x)]
+for ch, net, x, ys in stubs:
+    places.setdefault(net, []).append((ch, x, ys))
+
+# metal-3 verticals: every net in more than one channel, or with a pin beyond its channel
+vertical = {}
+needs = {net: {ch for ch, _, _ in found} for net, found in places.items()}
+for net in ("d1", "d2"):
+    extra[net] = [cap_top_pins[net]]
+wanted = [net for net in needs if net not in spine and (len(needs[net]) > 1 or net in extra)]
+
+
+def span(net):
+    ys = [channels[ch]["tracks"][net] for ch in needs[net]] + extra.get(net, [])
+    return min(ys), max(ys)
+
+
+taken = []          # (x, y1, y2)
+for net in sorted(wanted, key=lambda net: -(span(net)[1] - span(net)[0])):
+    y1, y2 = span(net)
+    centre = sum(x for _, x, _ in places[net]) / len(places[net])
+    if net in extra:
+        centre = cap_x + 6.3
+    grid = [2.0 + n * M3_PITCH for n in range(int((x_avdd - 3.0) / M3_PITCH))]
+    for x in sorted(grid, key=lambda x: abs(x - centre)):
+        if any(abs(x - tx) < M3_PITCH - 1e-6 and y1 < ty2 + 0.8 and ty1 < y2 + 0.8 for tx, ty1, ty2 in taken):
+            continue
+        if any(box.left - 0.5 < x < box.right + 0.5 and y1 - 0.5 < box.top and box.bottom < y2 + 0.5 for box in blocked):
+            continue
+        break
+    else:
+        raise SystemExit(f"no room for the metal-3 vertical of {net}")
+    taken.append((x, y1, y2))
+    vertical[net] = x
+    rect("m3", x - 0.15, y1 - 0.185, x + 0.15, y2 + 0.185)
+
+# caps' top plates to their verticals on metal 4
+for net, yc in cap_top_pins.items():
+    x = vertical[net]
+    rect("m4", cap_x + 2.0, yc - 0.3, x + 0.2, yc + 0.3)
+    via3(x, yc)
+
+for index, channel in enumerate(channels):
+    for net, yt in channel["tracks"].items():
+        xs = [x for ch, x, _ in places.get(net, []) if ch == index]
+        if net in vertical:
+            xs.append(vertical[net])
+            via2(vertical[net], yt)
+        if net in spine:
+            xs.append(spine[net])
+            via2(spine[net], yt)
+        rect("m2", min(xs) - 0.185, yt - 0.185, max(xs) + 0.185, yt + 0.185)
+for ch, net, x, ys in stubs:
+    yt = channels[ch]["tracks"][net]
+    rect("m1", x - 0.13, min(ys, yt), x + 0.13, max(ys, yt))
+    via1(x, yt)
+
+# port labels: on a metal-2 track of the net, the supplies on their metal-3 spines
+for net in PORTS:
+    if net in spine:
+        layer, x, yl = "m3", spine[net], y_top / 2
+    else:
+        index, channel = next((n, c) for n, c in enumerate(channels) if net in c["tracks"])
+        layer, yl = "m2", channel["tracks"][net]
+        x = min(x for ch, x, _ in places[net] if ch == index)
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(net, snap(x), snap(yl)))
+
+layout.write(sys.argv[1])

@@ -81,7 +81,8 @@ and how the setting was checked against a tight reference, is in doc/simulation_
 | rtl/cal_seq.sv | calibration sequencer |
 | benches/ | ngspice decks: comp, ladder, th, logic, and the whole converter (adc.sp) |
 | dowel/ | the adc bench driver and its measurements |
-| signoff/ | sign-off configuration, the locked limits and the open items (signoff/pending) |
+| layout/comparator.py | the comparator drawn with klayout.db (`make layout` writes build/gds/comparator.gds) |
+| signoff/ | sign-off configurations (adc.toml for the converter, comp.toml for the drawn comparator), the locked limits and the open items (signoff/pending) |
 | doc/ | design review, design failures and their fixes |
 | tests/ | pytest tests of the measurement code, and planted faults in tests/faults/ |
 
@@ -90,7 +91,8 @@ and how the setting was checked against a tight reference, is in doc/simulation_
 The project needs the machine's `signoff` command, which is the project's sign-off: only
 `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in signoff/pending. It also needs ngspice 45 (with d_cosim and Icarus), Icarus Verilog,
-the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Every package
+Magic and netgen (which signoff runs for DRC, extraction and LVS), the sky130A PDK under
+`$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module. Every package
 named in the specification is served, so no substitute is used.
 
 Two commands do all the set-up:
@@ -100,7 +102,8 @@ make sim      # the whole converter at typical, with its codes and figures
 make check    # the tests and the whole sign-off, as CI runs them
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make fast`, `make rearm` and
-`make setting-check` run the 2 MS/s pass, the reset during calibration and the check of the
-simulator setting, which are too long for CI. `.ci/run` installs what CI needs and calls
+`make sim CORNER=ss_cold` runs another corner. `make fast`, `make rearm`,
+`make setting-check` and `make -k crossings` run the 2 MS/s pass, the reset during
+calibration, the check of the simulator setting and the block benches at crossed corners
+(doc/crossings.rst), which are too long for CI. `.ci/run` installs what CI needs and calls
 `make check`.
