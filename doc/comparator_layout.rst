@@ -85,11 +85,11 @@ lvs.
 Residual offset on the extracted layout
 ---------------------------------------
 
-``signoff run signoff/comp.toml -j 3`` on 2026-12-23, with the comp bench as it stood that day
-(fire from the clock generator) and ``[spice] options = "klu trtol=2 xtrtol=2 bypass=1"``, gave
-SIGNOFF FAIL on the spec row offset_residual. The row's
-item fails in any case while bias and clkgen have no layout, and the measured residual missed
-the limit of 1.2 mV in 8 of 30 samples:
+The clean-clone CI run of commit 709045b (``signoff run signoff/comp.toml -j 2``, 2026-12-23,
+comp bench fired from clkgen's buffer and fire driver cells, ``[spice] options = "trtol=2
+xtrtol=2"``) gave SIGNOFF OPEN. DRC, LVS, extraction and the layout fault passed. The row
+offset_residual fails in any case while the bias cell of the bench has no layout, and the
+extracted comparator missed 1.2 mV in 8 of 30 samples:
 
 .. list-table::
    :header-rows: 1
@@ -98,27 +98,30 @@ the limit of 1.2 mV in 8 of 30 samples:
    * - Corner
      - Residual, worst (mV)
      - Samples over 1.2 mV
-     - Raw offset, mean and range (mV)
+     - Raw offset, range (mV)
      - Trim range, pos / neg, worst (mV)
      - Step (mV)
    * - tt
-     - 4.23
+     - 1.24
      - 1 of 10
-     - -12.8, -20.3 to -3.1
-     - 16.3 / 15.1
-     - 1.02 to 1.06
+     - -16.2 to -0.9
+     - 16.1 / 15.2
+     - 1.02 to 1.05
    * - ss_cold
-     - 1.93
+     - 1.63
      - 2 of 10
-     - -9.2, -15.1 to -0.3
-     - 16.3 / 15.3
+     - -11.4 to +1.9
+     - 16.2 / 15.4
      - 1.03 to 1.07
    * - ff_hot
-     - 11.73
+     - 5.32
      - 5 of 10
-     - -18.0, -28.0 to -7.1
-     - 16.3 / 14.9
-     - 1.02 to 1.05
+     - -21.6 to -5.0
+     - 16.3 / 14.7
+     - 1.01 to 1.05
+
+An earlier run of the same layout, with the comp bench fired through the whole clkgen and at a
+setting with bypass, read 4.23, 1.93 and 11.73 mV worst at tt, ss_cold and ff_hot.
 
 The raw offset is pulled negative by about 13 mV at tt. The same bench on the schematic
 (``signoff sim signoff/comp.toml comp --corner tt --schematic --samples 3``) gave +0.8 to

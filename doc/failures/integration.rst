@@ -77,3 +77,23 @@ The kit delay line does not have this problem, because every event after a clock
 while its cells are switching, and the step stays near 50 ps. We kept the line and halved it to
 ten cells (about 4.5 ns a pass), which halves the active window after each edge. The clock
 phases are listed in the logic bench's figures at every corner.
+
+Bypass froze the settling of the taps
+-------------------------------------
+
+With ``bypass=1`` in the shared setting, the ladder bench read 1.66 mV of fine-tap settling at
+440 ns and 0.83 mV of coarse kick at tt, against 0.46 and 0.16 mV at trtol 1 and reltol 1e-5,
+and the comp bench read 1.62 mV of residual at ff_hot sample 1 against 0.52 mV without it.
+ngspice skips a device whose terminal voltages moved less than reltol times the voltage, about
+1.5 mV on a tap at 1.2 V, so a node settling slowly stops short. The calibration check had not
+shown it, because the fine string stays on segment 8 through the whole search. Bypass is now
+off in every bench.
+
+KLU and the comp bench
+----------------------
+
+With the KLU solver the comp bench stopped at the first level change after calibration
+(30.2 us) with "timestep too small", on the node vrefh or on the clock source, in one of ten
+samples at ff_hot and in every run fired from the kit cells. The sparse solver runs the same
+deck to the end in 28 s. KLU changes no tolerance, so only the adc bench, whose 2500-MOSFET
+matrix it solves fastest, adds it to the configuration's setting.

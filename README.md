@@ -29,49 +29,48 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The whole-converter, comp and
-ladder rows were made by the clean-clone CI run of commit 8f57729 (`bash .ci/run` with an empty
-HOME, `signoff run signoff/adc.toml -j 8`, verdict SIGNOFF OPEN, 2026-12-23); the adc runs of that
-CI gave the same codes and figures as the runs outside CI on the same deck. The 2 MS/s row comes
-from `make fast` outside CI. Offsets are after trim. A row not met, and every part not built yet,
-stands in signoff/pending with its reason.
+The comparator is drawn (doc/comparator_layout.rst) but the whole converter still simulates
+its schematic, so every adc, comp and ladder figure below is from the schematic, and the comp
+row on the extracted comparator comes from signoff/comp.toml. All were made by the clean-clone
+CI run of commit 709045b (`bash .ci/run` with an empty HOME, both configurations at once,
+2026-12-23) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
+and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| offset_residual | at most 1.2 mV | 0.67 | 1.08 | 0.52 | comp bench, 10 samples a corner |
-| offset_residual_stretch | at most 0.6 mV | 0.67 | 1.08 | 0.52, not met (stretch) | comp bench |
-| trim_range_pos / neg | at least 15 mV | | | 16.4 / 16.6 (worst) | comp bench |
-| trim step | 1.0 to 1.25 mV (plan) | | 1.19 | 1.07 | comp bench, step_mv |
+| offset_residual | at most 1.2 mV | 1.93, not met (2 of 10 over) | 1.15 | 0.78 | comp bench, schematic, 10 samples a corner |
+| offset_residual, drawn comparator | at most 1.2 mV | 1.24, not met | 1.63, not met | 5.32, not met | comp bench, extracted, signoff/comp.toml |
+| trim_range_pos / neg | at least 15 mV | | | 16.6 / 16.7 (worst of all) | comp bench, schematic |
 | ladder_switch | at most 1 % | 0.86 % | 0.95 % | 0.83 % | ladder bench |
-| levels32_tt, levels32 | within 1 LSB | 1, 0 | 1, 0 | 1, 1 | adc bench, samples 1 and 2 |
-| ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench, always upward, no margin |
-| cal_cycles | at most 64 | 21.76 | 21.76 | 21.76 | adc bench |
-| power | at most 1.1 mW | 0.361, 0.373 | 0.334, 0.345 | 0.394, 0.407 | adc bench, 1 MS/s, all supplies |
-| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast`, outside CI |
-| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.86 mV | 0.35 mV | ladder bench, not met |
-| coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.2 mV | ladder bench, open |
+| levels32_tt, levels32 | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench, samples 1 and 2 |
+| ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench |
+| cal_cycles | at most 64 | 21.76, 21.76 | 21.76, 21.76 | 21.76, 21.76 | adc bench |
+| power | at most 1.1 mW | 0.359, 0.370 | 0.331, 0.343 | 0.394, 0.402 | adc bench, 1 MS/s, all supplies |
+| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast` at the earlier setting with bypass, outside CI |
+| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.82 mV | 0.35 mV | ladder bench, not met |
+| coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.6 mV | ladder bench, open |
 
-Calibration ends 21.8 cycles after reset release at every corner, with trim words from -13 to +8 over the six runs.
-No two segments were ever selected together (overlap_ns 0), also in `make rearm`, which asserts
-reset again in the middle of the search. At tt the rippled levels moved the mid fine tap f8 by
-about 1 mV at the fine decision and vhold by 0.2 to 0.3 mV. The core holds 2479 MOSFETs (30
-comparators of 38, 1266 in the logic cells, 68 in the ladder, 4 in the T/H and 1 in the bias).
+The ladder rows come from `signoff sim signoff/adc.toml ladder` at the same setting outside CI,
+and the schematic comp figures equal those of `signoff sim signoff/adc.toml comp` on the same
+deck. In the CI runs of commits 8f57729 and 709045b at ff_hot and ss_cold, codes 17 and 238
+(1.5 LSB from a coarse tap) took the right segment in every run, which a 14 mV kick could have
+upset. At 1.71 V,
+85 C and fast transistors the kick reaches 164 mV (doc/crossings.rst). The core holds 2479
+MOSFETs, the extracted comparator 47 against the schematic's 38.
 
 ## Simulation cost
 
 | Run | Real time | Memory |
 |---|---|---|
-| comp bench, one sample | 25 to 35 s | 0.2 GB |
-| ladder bench | 75 to 95 s | 0.9 GB |
-| adc bench, locked run (76.7 us), one sample, in the CI run above (six at once on 8 cores), against 30 minutes | 25.5 to 28.0 minutes | 1.8 GB (peak, from /usr/bin/time on the same deck outside CI; CI does not record memory) |
-| `make fast` (calibration and 32 levels at 2 MS/s, 44.6 us) | 23 minutes | not measured |
-| `make rearm` (reset in the search, 37.7 us) | 14 minutes | not measured |
-| `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 46 minutes | not measured |
-| CI, clean clone, `signoff run -j 8` with the planted fault | 32.4 minutes | not measured |
+| comp bench, one sample | about 30 s | 0.2 GB |
+| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 50.2 to 55.4 minutes of ngspice, not met | 1.8 GB resident, read with ps during that run |
+| `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
+| CI, clean clone, both configurations with both planted faults | 59.6 minutes | not measured |
 
-The whole-converter deck starts from zero supplies, runs at `.options klu xtrtol=2 bypass=1`
-with a 50 ns step cap, and takes about 45,000 time points. How it got there from 108 minutes,
-and how the setting was checked against a tight reference, is in doc/simulation_cost.rst.
+The whole-converter deck starts from zero supplies and runs at the configuration's `trtol=2
+xtrtol=2` with KLU and a 50 ns step cap. The 25.5 to 28.0 minutes of the earlier CI run were
+made with bypass=1, which froze slow settling by about 1 mV and was dropped
+(doc/simulation_cost.rst, doc/failures/integration.rst).
 
 ## Layout of the repository
 
