@@ -121,6 +121,17 @@ def mos(kind, xg, y0, w, l, d, g, s, flip=False, down=(), up=True, implant=True)
 rails = {}          # row: (y of the rail's centre, {net: [x1, x2]})
 
 
+def place_row(kind, x, y0, devices, down=()):
+    """Devices side by side from x, gate over gate; the next free x and the highest contact."""
+    top = y0
+    for name, w, l, d, g, s, flip in devices:
+        x += max(0.5, l / 2 + 0.2) + 0.145
+        _, x2, t = mos(kind, x, y0, w, l, d, g, s, flip=flip, down=down)
+        top = max(top, t)
+        x = x2 + 0.75
+    return x, top
+
+
 def rail_stub(x, y, net):
     """Metal 1 from a terminal down to the rail of the current row."""
     yr = ROW["rail"]
@@ -373,13 +384,7 @@ nmos = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "
         ("xmlt", 1.0, 0.15, "lt", "fire", "avss", False),
         ("xml2", 2.0, 1.0, "x2", "d2", "lt", True), ("xmn2", 1.0, 0.5, "lb", "la", "x2", True),
         ("xmbn2", 0.42, 0.15, "bb", "lb", "avss", True), ("xmon2", 0.42, 0.15, "outn", "bb", "avss", True)]
-top_d = y0
-for name, w, l, d, g, s, flip in nmos:
-    reach = max(0.5, l / 2 + 0.2)
-    x += reach + 0.145
-    x1, x2, t = mos("n", x, y0, w, l, d, g, s, flip=flip, down=("avss",))
-    top_d = max(top_d, t)
-    x = x2 + 0.75
+x, top_d = place_row("n", x, y0, nmos, down=("avss",))
 tap_strip(X0 - 2.0, x, ROW["rail"], "avss", "p")
 x_right = max(x_right, x)
 y = open_channel(top_d + 0.3, row_nets())
@@ -389,13 +394,8 @@ bind(4)
 ROW["rail"] = y + 0.5
 y0 = y + 1.3
 x = X0 + 1.5
-top_e = y0
-for name, w, l, d, g, s, flip in (("xsvp", 2.0, 0.15, "inp", "cal", "vin", False),
-                                  ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)):
-    x += 0.645
-    x1, x2, t = mos("p", x, y0, w, l, d, g, s, flip=flip)
-    top_e = max(top_e, t)
-    x = x2 + 0.75
+x, top_e = place_row("p", x, y0, [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False),
+                                   ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)])
 x_vrefh = x - 0.3
 tap_strip(X0 - 0.5, x_vrefh, ROW["rail"], "vrefh", "n")
 rect("m1", x_vrefh - 0.26, ROW["rail"], x_vrefh, top_e)
@@ -409,12 +409,8 @@ pmos = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0.15
         ("xmp2", 1.0, 0.5, "lb", "la", "avdd", True), ("xmr2", 0.42, 0.15, "lb", "fire", "avdd", True),
         ("xmr4", 0.42, 0.15, "x2", "fire", "avdd", True), ("xmbp2", 0.42, 0.15, "bb", "lb", "avdd", True),
         ("xmop2", 0.84, 0.15, "outn", "bb", "avdd", True), ("xmsp", 0.42, 0.15, "tap1", "trim4", "tsum", False)]
-for name, w, l, d, g, s, flip in pmos:
-    reach = max(0.5, l / 2 + 0.2)
-    x += reach + 0.145
-    x1, x2, t = mos("p", x, y0, w, l, d, g, s, flip=flip, down=("avdd",))
-    top_e = max(top_e, t)
-    x = x2 + 0.75
+x, top_pmos = place_row("p", x, y0, pmos, down=("avdd",))
+top_e = max(top_e, top_pmos)
 x_right = max(x_right, x)
 tap_strip(x_well + 0.3, x_right + 4.0, ROW["rail"], "avdd", "n")
 rect("nwell", x_well, ROW["rail"] - 0.6, x_right + 4.3, top_e + 0.3)

@@ -61,7 +61,6 @@ def test_a_fallen_back_operating_point_is_caught():
     assert not adcbench.FALLBACK.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed")
 
 
-
 def test_options_come_from_the_header():
     header = ".param MC_MM_SWITCH=0\n.option seed=3 klu trtol=2 xtrtol=2 bypass=1\n.temp 27\n"
     assert adcbench.header_options(header) == "klu trtol=2 xtrtol=2 bypass=1"
