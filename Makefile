@@ -10,7 +10,7 @@ SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== 
 # the tight reference that a simulator setting of the adc bench is checked against
 REFERENCE_OPTIONS := xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core layout sim fast rearm setting-check check test signoff clean
+.PHONY: all cosim core layout plots sim fast rearm setting-check check test signoff clean
 
 all: cosim core layout
 
@@ -26,11 +26,17 @@ build/cosim/comp_seq.vvp: rtl/cal_seq.sv benches/comp_seq.sv
 
 core: cells/adc_core.spice
 
-layout: build/gds/comparator.gds
+layout: build/gds/comparator.gds build/gds/bias.gds
 
-build/gds/comparator.gds: layout/comparator.py
+build/gds/%.gds: layout/%.py layout/shapes.py
 	mkdir -p $(dir $@)
-	$(PYTHON) layout/comparator.py $@
+	$(PYTHON) $< $@
+
+# the layout picture of the docs, from the drawn GDS
+plots: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/gds/comparator.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< $@
 
 cells/adc_core.spice: tools/make_core.py
 	$(PYTHON) tools/make_core.py $@

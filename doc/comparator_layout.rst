@@ -4,9 +4,11 @@ Comparator layout
 .. image:: comparator_layout.png
    :width: 280
 
+The picture is made from the GDS by tools/plot_layout.py (``make plots``).
+
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
-``make layout`` writes build/gds/comparator.gds. The cell is 44.3 um wide and 122.1 um tall
-(comparator.area_um2 = 5405.8).
+``make layout`` writes build/gds/comparator.gds. The cell's area is
+comparator.area_um2 = 5673.6 (signoff/comp.toml).
 
 Floorplan
 ---------
@@ -59,12 +61,23 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
        come out on metal 4.
    * - Latch, clock, buffers, input switches (NMOS)
      - xmlt, xml1, xml2, xmn1, xmn2, xmbn1, xmbn2, xmon1, xmon2, xsvn, xsrn
-     - One row, mirrored about xmlt: xmon1 xmbn1 xmn1 xml1 xmlt xml2 xmn2 xmbn2 xmon2, with
-       the two switches at the left end.
+     - One row, mirrored about the latch's axis: xmon1 xmbn1 xmn1 xml1 xmlt xmlt xml2 xmn2
+       xmbn2 xmon2, with the two switches at the left end. xmlt is two halves of w=0.5 with lt
+       on their outer sides, so x1 and x2 have the same neighbours.
    * - PMOS
      - xmp1, xmp2, xmr1 to xmr4, xmbp1, xmbp2, xmop1, xmop2, xmsp; xsvp, xsrp
-     - One row, mirrored between xmp1 and xmp2, in an n-well on avdd. xsvp and xsrp are at
-       the left end, in an n-well of their own on vrefh.
+     - One row, mirrored about the same axis, in an n-well on avdd: xmop1 xmbp1 xmr3 xmr1 xmp1
+       xmp2 xmr2 xmr4 xmbp2 xmop2, then xmsp. xsvp and xsrp are at the left end, in an n-well
+       of their own on vrefh.
+   * - Latch wiring
+     - outp/outn, ba/bb, la/lb, x1/x2, d1/d2, fire, lt
+     - In the two channels over the latch rows each pair takes two adjacent metal-2 tracks
+       between avss shields, and fire and lt share the last group. The pairs' metal-3
+       verticals stand at mirrored places about the axis, and fire's vertical on it.
+   * - Input wiring
+     - inp, ref
+     - Metal-3 verticals at the left edge beside the avss spine, three pitches apart, so that
+       no latch or buffer node comes within 0.1 fF of either.
 
 cells/comparator.spice writes RLb as three series segments of l=30.5 and each degeneration
 resistor as two of l=9.75, as drawn. The MOSFETs keep their schematic sizes, which the drawn
@@ -73,57 +86,49 @@ devices give once parallel ones are merged.
 Checks
 ------
 
-``signoff run signoff/comp.toml --only drc,lvs`` and the full run below found no DRC error in
-the kit's KLayout deck or in Magic's full rules, and netgen matched the layout to the schematic.
-The extracted netlist (``signoff extract signoff/comp.toml comparator``, build/extracted/
-comparator.spice) holds 47 MOSFETs, against 48 allowed: the schematic's 38, two more pair
-fingers, two pair dummies, four more trim devices and two trim dummies. It also holds 16
-resistor segments (four of them dummies) and the two MIM capacitors. The planted fault
+``signoff run signoff/comp.toml -j 8`` on 2026-12-23 (working tree on commit 4254160 with the
+mirrored latch, the inputs at the left edge and the bias cell of layout/bias.py), SIGNOFF PASS, found no DRC error in the kit's KLayout deck
+or in Magic's full rules for either cell, and netgen matched both layouts to their schematics.
+The extracted comparator (``signoff extract signoff/comp.toml comparator``) holds 48 MOSFETs,
+the budget: the schematic's 38, two more pair fingers, two pair dummies, four more trim devices,
+two trim dummies and the second half of the clock device. It also holds 16 resistor segments
+(four of them dummies) and the two MIM capacitors. The planted fault
 tests/faults/pair_gates_crossed.patch exchanges the gates of two pair fingers and is caught by
-lvs.
+lvs. The bias cell is 67.4 um2: the diode as two fingers of w=5, l=2, its gate resistor and a
+p-tap ring on avss.
 
 Residual offset on the extracted layout
 ---------------------------------------
 
-The clean-clone CI run of commit 709045b (``signoff run signoff/comp.toml -j 2``, 2026-12-23,
-comp bench fired from clkgen's buffer and fire driver cells, ``[spice] options = "trtol=2
-xtrtol=2"``) gave SIGNOFF OPEN. DRC, LVS, extraction and the layout fault passed. The row
-offset_residual fails in any case while the bias cell of the bench has no layout, and the
-extracted comparator missed 1.2 mV in 8 of 30 samples:
+The same run simulated the comp bench on the extracted comparator and bias cell, ten mismatch
+samples at each corner, and met offset_residual everywhere:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 20 24 12 12
+   :widths: 16 16 24 24 20
 
    * - Corner
      - Residual, worst (mV)
-     - Samples over 1.2 mV
-     - Raw offset, range (mV)
-     - Trim range, pos / neg, worst (mV)
+     - Raw offset, range and mean (mV)
+     - Trim range, pos / neg, least (mV)
      - Step (mV)
    * - tt
-     - 1.24
-     - 1 of 10
-     - -16.2 to -0.9
-     - 16.1 / 15.2
-     - 1.02 to 1.05
+     - 0.82
+     - -5.1 to +6.3, mean +0.3
+     - 16.2 / 16.2
+     - 1.05 to 1.10
    * - ss_cold
-     - 1.63
-     - 2 of 10
-     - -11.4 to +1.9
-     - 16.2 / 15.4
-     - 1.03 to 1.07
+     - 0.68
+     - -4.3 to +5.9, mean 0.0
+     - 16.6 / 16.5
+     - 1.07 to 1.13
    * - ff_hot
-     - 5.32
-     - 5 of 10
-     - -21.6 to -5.0
-     - 16.3 / 14.7
-     - 1.01 to 1.05
+     - 0.57
+     - -6.2 to +7.1, mean +1.0
+     - 15.8 / 15.8
+     - 1.03 to 1.07
 
-An earlier run of the same layout, with the comp bench fired through the whole clkgen and at a
-setting with bypass, read 4.23, 1.93 and 11.73 mV worst at tt, ss_cold and ff_hot.
-
-The raw offset is pulled negative by about 13 mV at tt. The same bench on the schematic
-(``signoff sim signoff/comp.toml comp --corner tt --schematic --samples 3``) gave +0.8 to
-+3.1 mV. The pull comes from the drawing, and the samples whose offset exceeds the trim range
-(word 15) miss the residual. doc/failures/layout.rst records what is known of its cause.
+The first drawing had pulled the raw offset about 13 mV negative through unequal latch wiring,
+and the next one coupled the buffer outputs into inp. doc/failures/layout.rst gives both, with
+their fixes. The converter still simulates the comparator's schematic (comparator_in_adc in
+signoff/pending).

@@ -44,24 +44,33 @@ cells/comparator.spice had its degeneration and load resistors split into equal 
 segments during the first run. The split draws mismatch per segment, so a seed gives another
 sample than before it.
 
-Comparator (with bypass, to be run again)
------------------------------------------
+Comparator
+----------
 
 The comp bench trims one comparator with cal_seq under d_cosim and then reads its offset in
-conversion. Figures are the worst of 3 samples of the first run, at the setting with bypass.
+conversion. It was run a third time on 2026-12-23 with the drawn comparator and bias diode
+extracted (``signoff sim benches/crossings.toml comp --corner
+ss_lowv_cold,ff_lowv_hot,ss_cold_rc_low,ff_hot_rc_high --samples 10 -j 8``, working tree on
+commit 4254160 with the final latch and input wiring of doc/comparator_layout.rst,
+``trtol=2 xtrtol=2``). Figures are the worst of 10 samples, and for the trim range the least.
 
 .. csv-table::
    :header: "Figure", "Limit", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
 
-   "residual_mv", "at most 1.2", "timed out", "0.52", "stopped", "0.83"
-   "trim_pos_mv", "at least 15", "timed out", "17.73", "stopped", "19.21"
-   "trim_neg_mv", "at least 15", "timed out", "17.89", "stopped", "19.54"
-   "step_mv", "1.0 to 1.25 (plan)", "timed out", "1.15 to 1.17", "stopped", "1.25 to 1.26"
+   "residual_mv", "at most 1.2", "0.62", "0.73", "0.53", "0.78"
+   "trim_pos_mv", "at least 15", "15.25", "17.25", "**13.90**", "18.77"
+   "trim_neg_mv", "at least 15", "15.25", "17.15", "**13.88**", "18.70"
+   "step_mv", "1.0 to 1.25 (plan)", "0.99 to 1.04", "1.12 to 1.17", "0.90 to 0.94", "1.22 to 1.27"
+   "raw_offset_mv", "", "-4.5 to +6.1", "-5.5 to +6.4", "-4.6 to +6.5", "-5.7 to +5.9"
 
-At ss_lowv_cold all three samples were stopped by signoff after 30 minutes with no figure, and
-the three ss_cold_rc_low samples were stopped by hand as they started. The comparator at ss and
-1.71 V is therefore not judged at either crossing. At ff_hot_rc_high the step was 1.250 to
-1.265 mV, just above the plan's 1.25 mV, because at ff the step grows with res.
+The residual is met at every crossing. The trim range misses at ss_cold_rc_low, 13.9 mV against
+15, because the trim step is a unit current times the load's tap resistance, and low res
+shrinks it to 0.90 mV. None of the ten raw offsets there came near the range. At
+ff_hot_rc_high the step reaches 1.27 mV, above the plan's 1.25 mV.
+
+The first two runs of this bench at the crossings used the schematic, one with bypass in the
+setting. At ss_lowv_cold they were stopped by signoff after 30 minutes with no figure. At the
+present setting and fire path the 40 samples of this run took 2.7 minutes on eight cores.
 
 Ladder
 ------
@@ -141,15 +150,14 @@ Summary of misses
 .. csv-table::
    :header: "Bench", "Corner", "Figure", "Value", "Limit"
 
-   "comp", "ss_lowv_cold", "all", "no figure, timed out at 30 minutes (with bypass)", ""
-   "comp", "ss_cold_rc_low", "all", "not run, stopped by hand", ""
-   "comp", "ff_hot_rc_high", "step_mv", "1.250 to 1.265 mV (with bypass)", "1.0 to 1.25 mV (plan)"
+   "comp", "ss_cold_rc_low", "trim_pos_mv, trim_neg_mv", "13.90, 13.88 mV", "at least 15 mV"
+   "comp", "ff_hot_rc_high", "step_mv", "1.22 to 1.27 mV", "1.0 to 1.25 mV (plan)"
    "ladder", "ss_lowv_cold", "switch_ratio_pct", "1.082 %", "at most 1 %"
    "ladder", "ss_cold_rc_low", "switch_ratio_pct", "1.270 %", "at most 1 %"
    "ladder", "ff_lowv_hot", "coarse_kick_mv", "164 mV", "open (15 mV at ff_hot)"
    "ladder", "all but ss_cold_rc_low", "settle_440ns_mv", "0.35 to 1.26 mV", "0.31 mV (budget)"
 
-No circuit was changed for these runs. Each miss stands in signoff/pending.
+No circuit was changed for the ladder and logic runs. Each miss stands in signoff/pending.
 
 Run time
 --------

@@ -177,8 +177,11 @@ The review of the first landing listed eight repairs. What covers each of them n
        ss_cold and ff_hot (a wrong coarse decision reads 223 or 240), and levels32 was within
        1 LSB. The circuit is not mended. Listed as ladder_coarse_kick and ladder_settling.
    * - 8. MOSFET budget of the drawn comparator
-     - 47 MOSFETs in the extracted comparator against a budget of 48 (doc/comparator_layout.rst).
-       The extracted cell is not yet in the adc run.
+     - 48 MOSFETs in the extracted comparator against a budget of 48, with the clock device
+       drawn in two halves (doc/comparator_layout.rst). signoff/comp.toml passes on it. In the
+       adc run the first mirrored drawing misconverted by up to 8 LSB and made an iteration
+       about 40% dearer (doc/failures/layout.rst), so the adc run still uses the schematic.
+       Listed as comparator_in_adc.
 
 The shared setting first held bypass=1 as well. On the block benches it moved the ladder's
 fine-tap settling at 440 ns from 0.46 to 1.66 mV at tt and the comp bench's residual at

@@ -14,74 +14,24 @@ import sys
 
 import klayout.db as db
 
-LAYER = {
-    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
-    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-    "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44), "capm": (89, 44),
-}
-TEXT = {"m2": (69, 5), "m3": (70, 5)}
+from shapes import TEXT, contact_column, cuts, layout, rect, ring_side, snap, start, via1, via2, via3
 
 PORTS = "vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias avdd avss vrefh".split()
+# nets of the two latch halves, outermost first, and the net on the mirror axis
+PAIRS = [("outp", "outn"), ("ba", "bb"), ("la", "lb"), ("x1", "x2"), ("d1", "d2")]
+CENTRE = ["fire", "lt"]
+# The inputs' verticals run at the left edge, beside the avss spine and apart from each other.
+# A femtofarad from a buffer output to inp moves vhold by 0.2 mV when fifteen comparators
+# decide together, and on a fine tap of some 200 kOhm such a kick moves the threshold.
+INPUTS = ["inp", "ref"]
 TRACK = 0.55        # pitch of the metal-2 tracks in a channel
 M3_PITCH = 0.8      # pitch of the metal-3 verticals
 X0 = 3.0            # left edge of the rows; the avss spine lies left of it
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("comparator")
+top = start("comparator")
 stubs = []          # (channel, net, x, y): a metal-1 stub from y to the net's track in the channel
 extra = {}          # net: [y] where its metal-3 vertical must also reach
 blocked = []        # boxes that no metal-3 vertical may cross
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYER[layer])).insert(box)
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    """As many square cuts as fit in the box, centred in it."""
-    nx = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
-    sx = snap((x1 + x2) / 2 - ((nx - 1) * (size + space) + size) / 2)
-    sy = snap((y1 + y2) / 2 - ((ny - 1) * (size + space) + size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = sx + i * (size + space), sy + j * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def via1(x, y):
-    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    rect("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def via2(x, y):
-    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect("m3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-
-
-def via3(x, y):
-    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def contact_column(x, y1, y2, metal=True):
-    """licon, li and (with metal) mcon and metal 1 along a source or drain at x, from y1 to y2."""
-    cuts("licon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.17)
-    rect("li", x - 0.085, y1 - 0.08, x + 0.085, y2 + 0.08)
-    if metal:
-        cuts("mcon", x - 0.085, y1 + 0.03, x + 0.085, y2 - 0.03, 0.17, 0.19)
-        rect("m1", x - 0.13, y1 - 0.06, x + 0.13, y2 + 0.06)
 
 
 def mos(kind, xg, y0, w, l, d, g, s, flip=False, down=(), up=True, implant=True):
@@ -152,14 +102,6 @@ def tap_strip(x1, x2, y, net, kind):
     rect("m1", x1, y - 0.165, x2, y + 0.165)
 
 
-def ring_side(bx):
-    """One side of a tap ring: tap, li, and licons clear of the corners."""
-    rect("tap", *bx)
-    rect("li", bx[0] + 0.12, bx[1] + 0.12, bx[2] - 0.12, bx[3] - 0.12)
-    if bx[2] - bx[0] > bx[3] - bx[1]:
-        cuts("licon", bx[0] + 0.6, bx[1] + 0.12, bx[2] - 0.6, bx[3] - 0.12, 0.17, 0.34)
-    else:
-        cuts("licon", bx[0] + 0.12, bx[1] + 0.6, bx[2] - 0.12, bx[3] - 0.6, 0.17, 0.34)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -169,9 +111,17 @@ def ring_side(bx):
 channels = []       # [y bottom, [nets], {net: y}]
 
 
-def open_channel(y, nets, below=False):
-    """Tracks for nets from y up. Returns the channel's top."""
+def open_channel(y, nets, below=False, mirrored=False):
+    """Tracks for nets from y up. Returns the channel's top. In a mirrored channel the two
+    nets of each latch pair take adjacent tracks between avss shields, so that each sees the
+    mirror image of the other's neighbours."""
     order = sorted(dict.fromkeys(nets))
+    if mirrored:
+        latch = [net for pair in PAIRS for net in pair] + CENTRE
+        groups = [[a, b] for a, b in PAIRS if a in order] + [[net for net in CENTRE if net in order]]
+        order = [net for net in order if net not in latch]
+        for n, group in enumerate(groups):
+            order += [f"avss.{n}"] + group
     tracks = {net: y + 0.5 + n * TRACK for n, net in enumerate(order)}
     channels.append({"tracks": tracks, "below": below})
     return y + 0.5 + len(order) * TRACK + 0.3
@@ -374,47 +324,60 @@ x_right = max(x_right, x)
 y = open_channel(yt + 0.4, row_nets())
 bind(3)
 
-# ---- row D: NMOS of the input switches, buffers and latch (mirrored about the clock device)
+# ---- rows D and E: the latch, buffers and clock device mirrored about one axis in both rows,
+# with the input switches to the left. The clock device is split in two halves with lt outside,
+# so that x1 and x2 see the same neighbours.
+def advance(devices):
+    return sum(2 * (max(0.5, l / 2 + 0.2) + 0.145) + 0.75 for _, w, l, *_ in devices)
+
+
+switches_n = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "ref", False)]
+switches_p = [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False), ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)]
+latch_n = [("xmon1", 0.42, 0.15, "outp", "ba", "avss", False), ("xmbn1", 0.42, 0.15, "ba", "la", "avss", False),
+           ("xmn1", 1.0, 0.5, "la", "lb", "x1", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
+           ("xmlta", 0.5, 0.15, "lt", "fire", "avss", True)]
+latch_p = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0.15, "ba", "la", "avdd", False),
+           ("xmr3", 0.42, 0.15, "x1", "fire", "avdd", False), ("xmr1", 0.42, 0.15, "la", "fire", "avdd", False),
+           ("xmp1", 1.0, 0.5, "la", "lb", "avdd", False)]
+
+
+def mirror(devices):
+    swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+    return [(name[:-1] + "b" if name.endswith("a") else name, w, l, swap.get(d, d), swap.get(g, g), swap.get(s, s), not flip)
+            for name, w, l, d, g, s, flip in reversed(devices)]
+
+
+x_switches = X0 + 1.5 + advance(switches_n)
+x_well = x_switches - 0.3 + 0.5 + 1.4
+AXIS = max(x_switches + advance(latch_n), x_well + 0.7 + advance(latch_p)) - 0.375
+
+# row D: NMOS
 ROW["rail"] = y + 0.4
 y0 = y + 1.0
-x = X0 + 1.5
-nmos = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "ref", False),
-        ("xmon1", 0.42, 0.15, "outp", "ba", "avss", False), ("xmbn1", 0.42, 0.15, "ba", "la", "avss", False),
-        ("xmn1", 1.0, 0.5, "la", "lb", "x1", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
-        ("xmlt", 1.0, 0.15, "lt", "fire", "avss", False),
-        ("xml2", 2.0, 1.0, "x2", "d2", "lt", True), ("xmn2", 1.0, 0.5, "lb", "la", "x2", True),
-        ("xmbn2", 0.42, 0.15, "bb", "lb", "avss", True), ("xmon2", 0.42, 0.15, "outn", "bb", "avss", True)]
-x, top_d = place_row("n", x, y0, nmos, down=("avss",))
+place_row("n", X0 + 1.5, y0, switches_n)
+x_latch = AXIS + 0.375 - advance(latch_n) - 0.5
+x, top_d = place_row("n", AXIS + 0.375 - advance(latch_n), y0, latch_n + mirror(latch_n), down=("avss",))
 tap_strip(X0 - 2.0, x, ROW["rail"], "avss", "p")
 x_right = max(x_right, x)
-y = open_channel(top_d + 0.3, row_nets())
+y = open_channel(top_d + 0.3, row_nets(), mirrored=True)
 bind(4)
 
-# ---- row E: PMOS; the input switches in their own n-well on vrefh, the rest on avdd
+# row E: PMOS; the input switches in their own n-well on vrefh, the rest on avdd
 ROW["rail"] = y + 0.5
 y0 = y + 1.3
-x = X0 + 1.5
-x, top_e = place_row("p", x, y0, [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False),
-                                   ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)])
+x, top_e = place_row("p", X0 + 1.5, y0, switches_p)
 x_vrefh = x - 0.3
 tap_strip(X0 - 0.5, x_vrefh, ROW["rail"], "vrefh", "n")
 rect("m1", x_vrefh - 0.26, ROW["rail"], x_vrefh, top_e)
 stubs.append([None, "vrefh", x_vrefh - 0.13, top_e - 0.2])
 rect("nwell", X0 - 0.8, ROW["rail"] - 0.6, x_vrefh + 0.5, top_e + 0.3)
-x_well = x_vrefh + 0.5 + 1.4
-x = x_well + 0.7
-pmos = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0.15, "ba", "la", "avdd", False),
-        ("xmr3", 0.42, 0.15, "x1", "fire", "avdd", False), ("xmr1", 0.42, 0.15, "la", "fire", "avdd", False),
-        ("xmp1", 1.0, 0.5, "la", "lb", "avdd", False),
-        ("xmp2", 1.0, 0.5, "lb", "la", "avdd", True), ("xmr2", 0.42, 0.15, "lb", "fire", "avdd", True),
-        ("xmr4", 0.42, 0.15, "x2", "fire", "avdd", True), ("xmbp2", 0.42, 0.15, "bb", "lb", "avdd", True),
-        ("xmop2", 0.84, 0.15, "outn", "bb", "avdd", True), ("xmsp", 0.42, 0.15, "tap1", "trim4", "tsum", False)]
-x, top_pmos = place_row("p", x, y0, pmos, down=("avdd",))
+pmos = latch_p + mirror(latch_p) + [("xmsp", 0.42, 0.15, "tap1", "trim4", "tsum", False)]
+x, top_pmos = place_row("p", AXIS + 0.375 - advance(latch_p), y0, pmos, down=("avdd",))
 top_e = max(top_e, top_pmos)
 x_right = max(x_right, x)
 tap_strip(x_well + 0.3, x_right + 4.0, ROW["rail"], "avdd", "n")
 rect("nwell", x_well, ROW["rail"] - 0.6, x_right + 4.3, top_e + 0.3)
-y = open_channel(top_e + 0.6, row_nets())
+y = open_channel(top_e + 0.6, row_nets(), mirrored=True)
 bind(5)
 y_top = y
 
@@ -460,23 +423,56 @@ def span(net):
 
 
 taken = []          # (x, y1, y2)
-for net in sorted(wanted, key=lambda net: -(span(net)[1] - span(net)[0])):
+
+
+def free(x, y1, y2):
+    if any(abs(x - tx) < M3_PITCH - 1e-6 and y1 < ty2 + 0.8 and ty1 < y2 + 0.8 for tx, ty1, ty2 in taken):
+        return False
+    return not any(box.left - 0.5 < x < box.right + 0.5 and y1 - 0.5 < box.top and box.bottom < y2 + 0.5 for box in blocked)
+
+
+def claim(net, x):
     y1, y2 = span(net)
-    centre = sum(x for _, x, _ in places[net]) / len(places[net])
-    if net in extra:
-        centre = cap_x + 6.3
-    grid = [2.0 + n * M3_PITCH for n in range(int((x_avdd - 3.0) / M3_PITCH))]
-    for x in sorted(grid, key=lambda x: abs(x - centre)):
-        if any(abs(x - tx) < M3_PITCH - 1e-6 and y1 < ty2 + 0.8 and ty1 < y2 + 0.8 for tx, ty1, ty2 in taken):
-            continue
-        if any(box.left - 0.5 < x < box.right + 0.5 and y1 - 0.5 < box.top and box.bottom < y2 + 0.5 for box in blocked):
-            continue
-        break
-    else:
-        raise SystemExit(f"no room for the metal-3 vertical of {net}")
     taken.append((x, y1, y2))
     vertical[net] = x
     rect("m3", x - 0.15, y1 - 0.185, x + 0.15, y2 + 0.185)
+
+
+def centroid(net):
+    return sum(x for _, x, _ in places[net]) / len(places[net])
+
+
+# the latch's nets first: fire on the axis, each pair at mirrored places about it
+for net in CENTRE:
+    if net in wanted:
+        claim(net, AXIS)
+for a, b in sorted(PAIRS, key=lambda pair: -(span(pair[0])[1] - span(pair[0])[0])):
+    if a not in wanted:
+        continue
+    offsets = [k * M3_PITCH for k in range(1, 40)]
+    for dx in sorted(offsets, key=lambda dx: abs(AXIS - dx - centroid(a)) + abs(AXIS + dx - centroid(b))):
+        if free(AXIS - dx, *span(a)) and free(AXIS + dx, *span(b)):
+            claim(a, AXIS - dx)
+            claim(b, AXIS + dx)
+            break
+    else:
+        raise SystemExit(f"no room for the metal-3 verticals of {a} and {b}")
+
+for net in sorted(wanted, key=lambda net: -(span(net)[1] - span(net)[0])):
+    if net in vertical:
+        continue
+    grid = [2.0 + n * M3_PITCH for n in range(int((x_avdd - 3.0) / M3_PITCH))]
+    order = lambda x: abs(x - centroid(net))
+    if net in INPUTS:
+        others = [vertical[other] for other in INPUTS if other in vertical]
+        grid = [x for x in grid if all(abs(x - o) > 3 * M3_PITCH for o in others)]
+        order = lambda x: x
+    for x in sorted(grid, key=order):
+        if free(x, *span(net)):
+            claim(net, x)
+            break
+    else:
+        raise SystemExit(f"no room for the metal-3 vertical of {net}")
 
 # caps' top plates to their verticals on metal 4
 for net, yc in cap_top_pins.items():
@@ -487,13 +483,18 @@ for net, yc in cap_top_pins.items():
 for index, channel in enumerate(channels):
     for net, yt in channel["tracks"].items():
         xs = [x for ch, x, _ in places.get(net, []) if ch == index]
+        if net.startswith("avss."):
+            xs, net = [2 * AXIS - x_latch], "avss"
         if net in vertical:
             xs.append(vertical[net])
             via2(vertical[net], yt)
         if net in spine:
             xs.append(spine[net])
             via2(spine[net], yt)
-        rect("m2", min(xs) - 0.185, yt - 0.185, max(xs) + 0.185, yt + 0.185)
+        x1, x2 = min(xs), max(xs)
+        if net in CENTRE:
+            x1, x2 = min(x1, 2 * AXIS - x2), max(x2, 2 * AXIS - x1)
+        rect("m2", x1 - 0.185, yt - 0.185, x2 + 0.185, yt + 0.185)
 for ch, net, x, ys in stubs:
     yt = channels[ch]["tracks"][net]
     rect("m1", x - 0.13, min(ys, yt), x + 0.13, max(ys, yt))

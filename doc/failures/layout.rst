@@ -39,14 +39,14 @@ The first drawing had 14 kinds of violation, all in contacts and implants:
 - A via 1 and a via 2 on the same track left a 0.11 um notch in metal 2 between their pads
   (m2.2). The tracks are now as wide as a via-2 pad, 0.37 um.
 
-Raw offset pulled by the latch's wiring (open)
-----------------------------------------------
+Raw offset pulled by the latch's wiring
+---------------------------------------
 
-On the extracted layout the comp bench found a raw offset of -12.8 mV on average at tt (-9.2 at
-ss_cold, -18.0 at ff_hot), against +0.8 to +3.1 mV on the schematic with the same bench. Samples
-past the trim range (word 15) then miss offset_residual, up to 11.7 mV at ff_hot. Three runs of
-the tt deck without mismatch, all at ``klu trtol=2 xtrtol=2 bypass=1`` like the runs above,
-located it in the wiring capacitance of the latch:
+On the first extracted layout the comp bench found a raw offset of -12.8 mV on average at tt
+(-9.2 at ss_cold, -18.0 at ff_hot), against +0.8 to +3.1 mV on the schematic with the same bench.
+Samples past the trim range (word 15) then missed offset_residual, up to 11.7 mV at ff_hot. Three
+runs of the tt deck without mismatch, all at ``klu trtol=2 xtrtol=2 bypass=1``, located it in the
+wiring capacitance of the latch:
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +61,69 @@ located it in the wiring capacitance of the latch:
    * - without the wiring capacitors on la, lb, x1, x2, lt, ba, bb and fire
      - +0.35
 
-The routing gives the two halves of the latch unequal coupling: la to x1 1.06 fF against lb to
-x2 1.60 fF, lb 0.4 fF more to ground than la, and lb, x2 and fire crossing each other more than
-their partners. The cause is the channel wiring, which gives each net its track in name order
-and its metal-3 vertical wherever the grid is free, so a net and its partner do not get mirror
-places. This is not fixed yet. The fix is to route la/lb, x1/x2 and ba/bb as mirrored pairs
-(tracks side by side, verticals placed about the latch's centre line) and to keep fire off
-both or equally near both, then to run the comp bench again. The setting has since dropped
-bypass=1, so that run will also show how much of the pull the setting carried.
+The channel wiring gave each net its track in name order and its metal-3 vertical wherever the
+grid was free, so a net and its partner did not get mirror places. la coupled 1.06 fF to x1
+while lb coupled 1.60 fF to x2, lt lay next to lb only, and the single clock device had lt on
+one side and avss on the other, so x2 sat next to the falling lt and x1 did not.
+
+The latch is now drawn mirrored about one axis in both of its rows, with the input switches
+moved left of it. The clock device is split into two halves of w=0.5 with lt on the outside
+(netgen merges them into the schematic's w=1). In the two latch channels each pair takes two
+adjacent tracks between avss shields (outp/outn, ba/bb, la/lb, x1/x2, d1/d2), fire and lt share
+the last group, and the pairs' metal-3 verticals stand at mirrored places with fire on the axis.
+A first try that ordered the tracks as a mirror image about fire (outp ba la x1 d1 fire d2 x2 lb
+bb outn) still read +7.8 mV on average over the ten tt samples of ``signoff sim signoff/comp.toml
+comp --corner tt``, against -1.6 mV for the final drawing in the same command, because the
+right-hand net of each pair sat higher in the channel and its stubs crossed more tracks. With the shields the
+differences left are 0.2 fF on la against lb and 0.4 fF on x1 against x2, and the full run of
+signoff/comp.toml reads a raw offset of -0.6, -0.6 and -0.4 mV on average at tt, ss_cold and
+ff_hot (doc/comparator_layout.rst).
+
+Drawn comparator in the converter: codes off by up to 8 LSB (open)
+--------------------------------------------------------------------
+
+With the mirrored latch, the drawn comparator and bias diode were put into all thirty positions
+of the adc run (``[[cell]]`` layout keys in signoff/adc.toml, ``signoff sim signoff/adc.toml adc
+-j 6``, 2026-12-23, six runs at once). Every run calibrated in 21.76 cycles, but the codes broke:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Run
+     - levels32, worst (LSB)
+     - ripple16, worst (LSB)
+     - Minutes
+   * - tt, samples 1 and 2
+     - 1, 3
+     - 1, 7
+     - 81.4, 81.7
+   * - ss_cold, samples 1 and 2
+     - 5, 3
+     - 8, 4
+     - 77.4, 78.6
+   * - ff_hot, samples 1 and 2
+     - 8, 8
+     - 8, 8
+     - 77.5, 77.8
+
+At tt sample 1 the five wrong codes all read one low, and the raw file shows vhold 1.1 to 2.1 mV
+below its level at the fine decision for every code under 128, against -1.0 to +0.1 mV for
+the codes from 128 up. The level sits half an LSB (1.56 mV) from a threshold, so that is enough. The
+extraction of that drawing had 1.0 fF from outp to inp and 0.2 fF from ba to inp, because the
+inputs' metal-3 verticals ran up beside those of outp and ba. outp falls in every comparator
+whose latch goes one way, so at a low code some fourteen coarse comparators pull vhold down
+together by about 14 x 1.0 fF x 1.8 V / 10 pF, some 2.5 mV. This fits the pattern but was not
+proven by a run without the coupling.
+
+The inputs' verticals now run at the cell's left edge, beside the avss spine. The extracted
+coupling from inp to any latch or buffer node is at most 0.06 fF (ba), and from ref at most
+0.02 fF (outp). signoff/comp.toml passes with this drawing, but it has not yet run in the
+converter, so signoff/adc.toml keeps the schematic comparator and comparator_in_adc stands in
+signoff/pending.
+
+The same runs showed the cost of the extraction. On an 8 us cut of the tt deck, run beside the
+six adc runs, the drawn comparators made an iteration 42% dearer at the same points and
+iterations: 428 s against 301 s. Grounding every coupling capacitor of the extraction gave
+406 s, and dropping the four dummy MOSFETs and four dummy resistors 442 s, so neither the coupling capacitors nor the dummies
+carry the cost. Where it goes was not found.

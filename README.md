@@ -29,17 +29,20 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
-The comparator is drawn (doc/comparator_layout.rst) but the whole converter still simulates
-its schematic, so every adc, comp and ladder figure below is from the schematic, and the comp
-row on the extracted comparator comes from signoff/comp.toml. All were made by the clean-clone
-CI run of commit 709045b (`bash .ci/run` with an empty HOME, both configurations at once,
-2026-12-23) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
-and every part not built yet, stands in signoff/pending with its reason.
+The comparator and its bias diode are drawn (doc/comparator_layout.rst) and signoff/comp.toml
+signs them off on the extracted netlists (SIGNOFF PASS). The whole converter still simulates
+the comparator's schematic, because the first drawing misconverted in the adc run
+(doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
+schematic. The adc and ladder figures were made by the clean-clone CI run of commit 709045b
+(`bash .ci/run` with an empty HOME, both configurations at once, 2026-12-23) at the shared
+setting `trtol=2 xtrtol=2`. The drawn comparator's figures come from `signoff run
+signoff/comp.toml -j 8` on the commit that added layout/bias.py. Offsets are after trim. A row
+not met, and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | offset_residual | at most 1.2 mV | 1.93, not met (2 of 10 over) | 1.15 | 0.78 | comp bench, schematic, 10 samples a corner |
-| offset_residual, drawn comparator | at most 1.2 mV | 1.24, not met | 1.63, not met | 5.32, not met | comp bench, extracted, signoff/comp.toml |
+| offset_residual, drawn comparator | at most 1.2 mV | 0.82 | 0.68 | 0.57 | comp bench, extracted, signoff/comp.toml, 10 samples a corner |
 | trim_range_pos / neg | at least 15 mV | | | 16.6 / 16.7 (worst of all) | comp bench, schematic |
 | ladder_switch | at most 1 % | 0.86 % | 0.95 % | 0.83 % | ladder bench |
 | levels32_tt, levels32 | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench, samples 1 and 2 |
@@ -56,7 +59,7 @@ deck. In the CI runs of commits 8f57729 and 709045b at ff_hot and ss_cold, codes
 (1.5 LSB from a coarse tap) took the right segment in every run, which a 14 mV kick could have
 upset. At 1.71 V,
 85 C and fast transistors the kick reaches 164 mV (doc/crossings.rst). The core holds 2479
-MOSFETs, the extracted comparator 47 against the schematic's 38.
+MOSFETs, the extracted comparator 48 against the schematic's 38.
 
 ## Simulation cost
 
@@ -64,6 +67,7 @@ MOSFETs, the extracted comparator 47 against the schematic's 38.
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
 | adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 50.2 to 55.4 minutes of ngspice, not met | 1.8 GB resident, read with ps during that run |
+| adc bench with the drawn comparator in all thirty positions, six at once beside two comp runs (`signoff sim`, outside CI, doc/failures/layout.rst) | 77.4 to 81.7 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
 | CI, clean clone, both configurations with both planted faults | 59.6 minutes | not measured |
 
@@ -80,7 +84,8 @@ made with bypass=1, which froze slow settling by about 1 mV and was dropped
 | rtl/cal_seq.sv | calibration sequencer |
 | benches/ | ngspice decks: comp, ladder, th, logic, and the whole converter (adc.sp) |
 | dowel/ | the adc bench driver and its measurements |
-| layout/comparator.py | the comparator drawn with klayout.db (`make layout` writes build/gds/comparator.gds) |
+| layout/ | the comparator and bias diode drawn with klayout.db (`make layout` writes build/gds/) |
+| tools/ | generators: tools/make_core.py writes cells/adc_core.spice, tools/plot_layout.py the layout picture in doc/ (`make plots`) |
 | signoff/ | sign-off configurations (adc.toml for the converter, comp.toml for the drawn comparator), the locked limits and the open items (signoff/pending) |
 | doc/ | design review, design failures and their fixes |
 | tests/ | pytest tests of the measurement code, and planted faults in tests/faults/ |
