@@ -86,8 +86,8 @@ devices give once parallel ones are merged.
 Checks
 ------
 
-``signoff run signoff/comp.toml -j 8`` on 2026-12-23 (working tree on commit 4254160 with the
-mirrored latch, the inputs at the left edge and the bias cell of layout/bias.py), SIGNOFF PASS, found no DRC error in the kit's KLayout deck
+The clean-clone CI run of commit d7ba111 (``signoff run signoff/comp.toml -j 2``, 2026-12-23)
+gave SIGNOFF PASS. It found no DRC error in the kit's KLayout deck
 or in Magic's full rules for either cell, and netgen matched both layouts to their schematics.
 The extracted comparator (``signoff extract signoff/comp.toml comparator``) holds 48 MOSFETs,
 the budget: the schematic's 38, two more pair fingers, two pair dummies, four more trim devices,

@@ -268,7 +268,7 @@ The drawn comparator
 --------------------
 
 With the extracted comparator and bias diode in all thirty positions, six adc runs beside two
-comp runs took 77.4 to 81.7 minutes, against 50.2 to 55.4 minutes for the schematic in CI. The
+comp runs took 77.4 to 81.7 minutes, against 53.0 to 56.1 minutes for the schematic in the CI run of d7ba111. The
 points and iterations of each phase at tt stayed within 10% of those in the table above, so
 the cost is in the iteration. On an 8 us cut the extraction made an iteration 42% dearer, and neither grounding
 its coupling capacitors nor dropping its dummies brought that back (doc/failures/layout.rst).

@@ -33,10 +33,10 @@ The comparator and its bias diode are drawn (doc/comparator_layout.rst) and sign
 signs them off on the extracted netlists (SIGNOFF PASS). The whole converter still simulates
 the comparator's schematic, because the first drawing misconverted in the adc run
 (doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
-schematic. The adc and ladder figures were made by the clean-clone CI run of commit 709045b
-(`bash .ci/run` with an empty HOME, both configurations at once, 2026-12-23) at the shared
-setting `trtol=2 xtrtol=2`. The drawn comparator's figures come from `signoff run
-signoff/comp.toml -j 8` on the commit that added layout/bias.py. Offsets are after trim. A row
+schematic. The figures were made by the clean-clone CI run of commit d7ba111 (`bash .ci/run`
+with an empty HOME, both configurations at once, 2026-12-23) at the shared setting `trtol=2
+xtrtol=2`, which gave the same adc and schematic comp figures as the run of 709045b before it.
+Offsets are after trim. A row
 not met, and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -66,10 +66,10 @@ MOSFETs, the extracted comparator 48 against the schematic's 38.
 | Run | Real time | Memory |
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
-| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 50.2 to 55.4 minutes of ngspice, not met | 1.8 GB resident, read with ps during that run |
+| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 53.0 to 56.1 minutes of ngspice, not met | 1.8 GB resident, read with ps during the CI run of 709045b |
 | adc bench with the drawn comparator in all thirty positions, six at once beside two comp runs (`signoff sim`, outside CI, doc/failures/layout.rst) | 77.4 to 81.7 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
-| CI, clean clone, both configurations with both planted faults | 59.6 minutes | not measured |
+| CI, clean clone, both configurations with both planted faults | 60.1 minutes | not measured |
 
 The whole-converter deck starts from zero supplies and runs at the configuration's `trtol=2
 xtrtol=2` with KLU and a 50 ns step cap. The 25.5 to 28.0 minutes of the earlier CI run were
