@@ -180,7 +180,8 @@ The review of the first landing listed eight repairs. What covers each of them n
      - 48 MOSFETs in the extracted comparator against a budget of 48, with the clock device
        drawn in two halves (doc/comparator_layout.rst). signoff/comp.toml passes on it. In the
        adc run the first mirrored drawing misconverted by up to 8 LSB and made an iteration
-       about 40% dearer (doc/failures/layout.rst), so the adc run still uses the schematic.
+       about 40% dearer, and the drawing with the inputs moved still missed levels32 at ss_cold
+       (doc/failures/layout.rst), so the adc run still uses the schematic.
        Listed as comparator_in_adc.
 
 The shared setting first held bypass=1 as well. On the block benches it moved the ladder's

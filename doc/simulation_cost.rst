@@ -268,7 +268,10 @@ The drawn comparator
 --------------------
 
 With the extracted comparator and bias diode in all thirty positions, six adc runs beside two
-comp runs took 77.4 to 81.7 minutes, against 53.0 to 56.1 minutes for the schematic in the CI run of d7ba111. The
-points and iterations of each phase at tt stayed within 10% of those in the table above, so
-the cost is in the iteration. On an 8 us cut the extraction made an iteration 42% dearer, and neither grounding
-its coupling capacitors nor dropping its dummies brought that back (doc/failures/layout.rst).
+comp runs took 77.4 to 81.7 minutes, against 53.0 to 56.1 minutes for the schematic in the CI
+run of d7ba111. A second batch, with the inputs moved, took 82.7 to 84.7 minutes where it
+finished, and three of its six runs passed the adc bench's 85 minutes. In the first batch the
+points and iterations of each phase at tt stayed within 10% of those in the table above, so the
+cost is in the iteration. On an 8 us cut the extraction made an iteration 42% dearer, and
+neither grounding its coupling capacitors nor dropping its dummies brought that back
+(doc/failures/layout.rst).

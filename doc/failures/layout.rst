@@ -118,9 +118,44 @@ proven by a run without the coupling.
 
 The inputs' verticals now run at the cell's left edge, beside the avss spine. The extracted
 coupling from inp to any latch or buffer node is at most 0.06 fF (ba), and from ref at most
-0.02 fF (outp). signoff/comp.toml passes with this drawing, but it has not yet run in the
-converter, so signoff/adc.toml keeps the schematic comparator and comparator_in_adc stands in
-signoff/pending.
+0.02 fF (outp). signoff/comp.toml passes with this drawing (CI run of d7ba111).
+
+The same six runs with this drawing (``signoff sim`` of signoff/adc.toml with the two layout
+keys added, 2026-12-23, six at once and nothing beside them) mended ff_hot but not ss_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Run
+     - levels32, worst (LSB)
+     - ripple16, worst (LSB)
+     - Minutes
+   * - tt, samples 1 and 2
+     - no figure
+     - no figure
+     - past 85, stopped by the adc bench
+   * - ss_cold, sample 1
+     - 7
+     - 8
+     - 83.5
+   * - ss_cold, sample 2
+     - no figure
+     - no figure
+     - past 85, stopped by the adc bench
+   * - ff_hot, samples 1 and 2
+     - 1, 1
+     - 2, 1
+     - 84.7, 82.7
+
+At ss_cold sample 1 the wrong codes are off in both directions, several by 7 or 8 LSB (119 read
+as 112, 247 as 240, 136 as 143), which is the fine MSB. That points at fine decisions that are
+not complete when the fine encoder takes them, at the slowest corner, rather than at vhold. The
+extracted latch carries 23 fF of wiring on la and on lb, 6.8 fF of it between the two, and
+10.5 to 10.9 fF on x1 and x2, several times the devices' own capacitance, so its regeneration
+is slower than the schematic's. Neither the comp bench, which reads offsets only, nor a run has
+measured the decision time yet. signoff/adc.toml keeps the schematic comparator and
+comparator_in_adc stands in signoff/pending.
 
 The same runs showed the cost of the extraction. On an 8 us cut of the tt deck, run beside the
 six adc runs, the drawn comparators made an iteration 42% dearer at the same points and

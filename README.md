@@ -67,7 +67,7 @@ MOSFETs, the extracted comparator 48 against the schematic's 38.
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
 | adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 53.0 to 56.1 minutes of ngspice, not met | 1.8 GB resident, read with ps during the CI run of 709045b |
-| adc bench with the drawn comparator in all thirty positions, six at once beside two comp runs (`signoff sim`, outside CI, doc/failures/layout.rst) | 77.4 to 81.7 minutes | 2.0 GB resident, read with ps |
+| adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
 | CI, clean clone, both configurations with both planted faults | 60.1 minutes | not measured |
 
