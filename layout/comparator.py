@@ -102,8 +102,6 @@ def tap_strip(x1, x2, y, net, kind):
     rect("m1", x1, y - 0.165, x2, y + 0.165)
 
 
-
-
 # ---------------------------------------------------------------------------------------------
 # channels: metal-2 tracks, one a net, fed by the stubs of the row below (or, for the channel
 # under the resistors, of the row above)
@@ -343,7 +341,7 @@ latch_p = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0
 
 def mirror(devices):
     swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
-    return [(name[:-1] + "b" if name.endswith("a") else name, w, l, swap.get(d, d), swap.get(g, g), swap.get(s, s), not flip)
+    return [(name, w, l, swap.get(d, d), swap.get(g, g), swap.get(s, s), not flip)
             for name, w, l, d, g, s, flip in reversed(devices)]
 
 
@@ -355,8 +353,8 @@ AXIS = max(x_switches + advance(latch_n), x_well + 0.7 + advance(latch_p)) - 0.3
 ROW["rail"] = y + 0.4
 y0 = y + 1.0
 place_row("n", X0 + 1.5, y0, switches_n)
-x_latch = AXIS + 0.375 - advance(latch_n) - 0.5
-x, top_d = place_row("n", AXIS + 0.375 - advance(latch_n), y0, latch_n + mirror(latch_n), down=("avss",))
+x_latch = AXIS + 0.375 - advance(latch_n)
+x, top_d = place_row("n", x_latch, y0, latch_n + mirror(latch_n), down=("avss",))
 tap_strip(X0 - 2.0, x, ROW["rail"], "avss", "p")
 x_right = max(x_right, x)
 y = open_channel(top_d + 0.3, row_nets(), mirrored=True)
@@ -484,7 +482,7 @@ for index, channel in enumerate(channels):
     for net, yt in channel["tracks"].items():
         xs = [x for ch, x, _ in places.get(net, []) if ch == index]
         if net.startswith("avss."):
-            xs, net = [2 * AXIS - x_latch], "avss"
+            xs, net = [2 * AXIS - x_latch + 0.5], "avss"
         if net in vertical:
             xs.append(vertical[net])
             via2(vertical[net], yt)

@@ -6,7 +6,6 @@ Usage: python3 tools/plot_layout.py build/gds/comparator.gds doc/comparator_layo
 
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layer: (fill colour, dither pattern), drawn bottom to top
