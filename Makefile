@@ -10,7 +10,7 @@ SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== 
 # the tight reference that a simulator setting of the adc bench is checked against
 REFERENCE_OPTIONS := xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core layout plots sim fast rearm setting-check check test signoff clean
+.PHONY: all cosim core layout plots datasheet-plots sim model seq flow fast rearm setting-check check test signoff clean
 
 all: cosim core layout
 
@@ -38,6 +38,10 @@ plots: doc/comparator_layout.png
 doc/comparator_layout.png: build/gds/comparator.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
 
+# the datasheet's curves, from the outputs of a whole sign-off run (make signoff or CI); needs matplotlib
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py --adc build/signoff/adc --comp build/signoff/comp
+
 cells/adc_core.spice: tools/make_core.py
 	$(PYTHON) tools/make_core.py $@
 
@@ -45,6 +49,17 @@ cells/adc_core.spice: tools/make_core.py
 sim: all
 	signoff sim signoff/adc.toml adc --corner $(CORNER)
 	$(SHOW_RUNS)
+
+# the model at every corner: block simulations, then DNL, INL and SNDR over 40 seeds
+model:
+	signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot -j 3
+
+# the sequencer's self-checking bench and reset test, and its stock OpenROAD flow
+seq:
+	$(PYTHON) -m dowel.seqbench
+
+flow:
+	$(PYTHON) flow/run.py
 
 # the 32 levels at 2 MS/s after calibration, for the stretch row levels32_2msps
 fast: all
@@ -85,9 +100,11 @@ setting-check: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once: the drawn comparator's short runs beside the six long adc runs
-COMP_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo 2 || echo 1)
-ADC_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo $$(($(JOBS) - 2)) || echo 1)
+# Both configurations at once. The six whole-converter runs hold six of the adc slots for over an
+# hour, so the adc configuration takes every core and its short benches and faults run on the
+# two slots left beside them; the drawn comparator's configuration adds one process.
+COMP_JOBS := 1
+ADC_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo $(JOBS) || echo 1)
 
 signoff: all
 	signoff run signoff/comp.toml -j $(COMP_JOBS) > build/signoff-comp.log 2>&1 & comp=$$!; \

@@ -20,8 +20,8 @@ review of the same plan found one more case, listed after the first eight.
      - Half-unit sink in every comparator, off while cal is high, on in conversion and steered by
        the sign bit (cells/comparator.spice). The residual lands within half a step.
      - comp bench runs the real cal_seq under d_cosim and measures the residual in conversion.
-       The sequencer's own bench with offsets either side of each step boundary is not built yet
-       (pending seq_bench).
+       The seq bench (benches/cal_seq_tb.sv) checks every word for offsets 0.1 step either side
+       of each step boundary, beyond the trim range and with one sample of three inverted.
    * - PMOS wells of the ladder switches on avdd couple each ripple edge into the taps
        (8 to 17 mV at ss_cold).
      - blocks ripple16
@@ -53,7 +53,8 @@ review of the same plan found one more case, listed after the first eight.
        is 1.3 to 1.9 mV a level.
      - blocks levels32 and model_agreement
      - 10 pF MIM hold capacitor with a 500 Ohm switch, and the string precharged to vin.
-     - the adc bench prints vhold_disturb_mv; the model's vhold term is not built yet.
+     - the adc bench prints vhold_disturb_mv; the model bench's front-end simulation measures
+       the shift as connection_mv and the model applies it to the fine thresholds.
    * - About 3300 MOSFETs in the whole converter cost 4.3 GB and 24 minutes a run.
      - blocks CI
      - Static trim lines straight from the bridges; the model's agreement taken in the adc run;
@@ -68,10 +69,11 @@ review of the same plan found one more case, listed after the first eight.
        kickback that shift f1 but not t1: 1.25 + 0.5 mV is 0.56 LSB against 0.5 LSB, before
        common-mode drift.
      - blocks dnl
-     - Not fixed yet. The model will carry connection charge, kickback, settling, loading and
-       drift as terms that act on the fine thresholds only, and is to be run on schematic
-       parameters before the comparator is drawn.
-     - pending: model (dnl row).
+     - Not fixed. The model carries the connection charge, settling, string loading and drift
+       as terms on the fine thresholds only. On schematic parameters it confirms the case: vhold
+       moves by up to 1.6 mV between the two decisions at ff_hot, and the trim DAC has a 2.4 mV
+       gap between words 7 and 8 (doc/failures/model.rst).
+     - model bench, dnl and inl rows (0.94 to 1.07 and 0.78 to 1.00 LSB, pending)
 
 Review of the shorter delay line
 --------------------------------
@@ -97,9 +99,9 @@ hand. It reported six cases. Timing below is from benches/logic.sp at trtol 2 wi
        lags the held value by 1.0 to 1.9 mV (0.6 to 1.4 mV with 20 cells). At ss_cold a level
        1.0 mV above t8 on a rising slope read as 127 instead of 128.
      - erodes margin (0.15 dB of SNDR in the reviewer's model)
-     - Kept. DC levels are not affected. The model takes a coarse sampling skew of 4 to 8 ns
-       as a term of its own.
-     - pending: model (sndr row)
+     - Kept. DC levels are not affected. The model reads the coarse comparators' input one
+       preamplifier time constant early on the sine (6.1 to 9.5 ns over the corners).
+     - model bench, sndr row
    * - Coarse delay, register clock, sel_en fall and track start all left the plan's windows
        (5 to 30, 5 to 20 and 10 to 40 ns).
      - none for a row

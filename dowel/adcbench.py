@@ -8,12 +8,17 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from dowel import measure, rawfile
 from dowel.plan import Plan, pwl_text
+from model import bench as model_bench
+from model import figures as model_figures
+from model import params as model_params
+from model import spice as model_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -212,13 +217,23 @@ def conversion_figures(plan, waves, vdd):
     return results, measured
 
 
+def model_agreement(parameters, plan, measured):
+    """Largest |model code - transistor code| over the 32 levels, the model without mismatch or noise."""
+    levels = [c for c in plan.conversions if c.phase == "levels"]
+    if len(levels) != 32 or "levels" not in measured:
+        raise BenchError(f"the run holds {len(levels)} of the 32 levels, so the model can't be compared")
+    predicted = model_figures.nominal_codes(parameters, [c.volts for c in levels])
+    print("# model: " + " ".join(f"{model}/{transistor}" for model, transistor in zip(predicted, measured["levels"])))
+    return measure.worst_error(predicted, measured["levels"])
+
+
 def main():
     folder = Path(environment("DIR"))
     vdd = float(environment("VDD"))
     kind = os.environ.get("ADC_BENCH_RUN", "main")
     plan = Plan(vrefl=float(environment("VREFL")), vrefh=float(environment("VREFH")), dvdd=float(environment("DVDD")),
                 kind=kind)
-    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "85"))
+    minutes = int(os.environ.get("ADC_BENCH_MINUTES", "100"))
     override = os.environ.get("ADC_BENCH_OPTIONS")
     tmax = os.environ.get("ADC_BENCH_TMAX", TMAX)
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
@@ -226,8 +241,14 @@ def main():
     options = header_options(Path(header).read_text()) + " klu"
     if override:
         options += f", then {override}"
-    text = deck(plan, header, environment("NETLIST"), kit, minutes, override, tmax)
-    log_text = run_ngspice(folder, text, minutes)
+    netlist = environment("NETLIST")
+    text = deck(plan, header, netlist, kit, minutes, override, tmax)
+    # The model's block simulations run beside the converter, on this corner's and sample's header.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model_bench.block_parameters, folder / "model", header, netlist, False) \
+            if plan.kind == "main" else None
+        log_text = run_ngspice(folder, text, minutes)
+        parameters, block_seconds = blocks.result() if blocks else (None, 0.0)
     costs = phase_costs(log_text, [name for name, _, _ in plan.phase_bounds()])
     waves = rawfile.read(folder / "adc.raw")
     words = trim_words(log_text)
@@ -238,6 +259,9 @@ def main():
         for phase, codes in measured.items():
             ideal = [c.code for c in plan.conversions if c.phase == phase]
             print(f"# {phase}: " + " ".join(f"{got}/{want}" for got, want in zip(codes, ideal)))
+        if parameters is not None:
+            results["model_diff_lsb"] = model_agreement(parameters, plan, measured)
+            results["model_block_minutes"] = block_seconds / 60
     print("# trim words: " + " ".join(f"{word:+d}" for word in words))
     print(f"# run {kind}, options '{options}', tmax {tmax}")
     for name, cost in costs.items():
@@ -252,6 +276,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (BenchError, ValueError, measure.MeasureError, rawfile.RawFileError, model_spice.SimulationError,
+            model_params.ParameterError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -68,3 +68,24 @@ def test_options_come_from_the_header():
         adcbench.header_options(".option seed=3\n.temp 27\n")
     with pytest.raises(adcbench.BenchError):
         adcbench.header_options("")
+
+
+def test_model_agreement_is_the_largest_code_difference_either_way():
+    from test_model import ideal_parameters
+
+    plan = Plan(vrefl=0.75, vrefh=1.55, dvdd=1.8)
+    ideal = [c.code for c in plan.conversions if c.phase == "levels"]
+    assert adcbench.model_agreement(ideal_parameters(), plan, {"levels": list(ideal)}) == 0
+    high = list(ideal)
+    high[5] += 2
+    low = list(ideal)
+    low[20] -= 3
+    assert adcbench.model_agreement(ideal_parameters(), plan, {"levels": high}) == 2
+    assert adcbench.model_agreement(ideal_parameters(), plan, {"levels": low}) == 3
+
+
+def test_model_agreement_needs_the_32_levels():
+    plan = Plan(vrefl=0.75, vrefh=1.55, dvdd=1.8, kind="calibration")
+    from test_model import ideal_parameters
+    with pytest.raises(adcbench.BenchError):
+        adcbench.model_agreement(ideal_parameters(), plan, {})

@@ -1,0 +1,1 @@
+"""Behavioural model of dowel-ladder, parameterised from block simulations."""
