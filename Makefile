@@ -10,7 +10,7 @@ SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== 
 # the tight reference that a simulator setting of the adc bench is checked against
 REFERENCE_OPTIONS := xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core layout plots datasheet-plots sim model seq flow fast rearm setting-check check test signoff clean
+.PHONY: all cosim core layout plots datasheet-plots datasheet-table sim model seq flow fast rearm setting-check check test signoff clean
 
 all: cosim core layout
 
@@ -41,6 +41,13 @@ doc/comparator_layout.png: build/gds/comparator.gds tools/plot_layout.py
 # the datasheet's curves, from the outputs of a whole sign-off run (make signoff or CI); needs matplotlib
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py --adc build/signoff/adc --comp build/signoff/comp
+
+# the datasheet's table of results from the same outputs; RUN names the run that made them
+RUN ?= sign-off run in build/signoff
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py --run "$(RUN)" --out doc/datasheet_results.rst \
+		adc=signoff/adc.limits.toml:build/signoff/adc/spec/values.csv \
+		comp=signoff/comp.limits.toml:build/signoff/comp/spec/values.csv
 
 cells/adc_core.spice: tools/make_core.py
 	$(PYTHON) tools/make_core.py $@

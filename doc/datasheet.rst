@@ -109,3 +109,65 @@ Operating conditions
 The figures below are given at the three corners of the sign-off, tt (1.8 V, 27 C), ss_cold
 (slow transistors, 1.71 V, -20 C, high res and cap) and ff_hot (fast transistors, 1.89 V, 85 C,
 low res and cap).
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification's limits is listed with its worst value at each corner. The adc
+rows come from signoff/adc.toml, where every analog block is its schematic with estimated wire
+loads, and the comp rows from signoff/comp.toml, where the comparator and its bias diode are the
+extracted layout. Offsets are after trim. DNL, INL and SNDR come from the behavioural model
+(doc/model.rst) on parameters that block simulations made at the same corner, and every other
+adc row from transistors. The logic rows are from Icarus and the stock OpenROAD flow and have no
+analog corner, so they stand under tt. A row whose figure is not met is listed in
+signoff/pending with its reason.
+
+.. include:: datasheet_results.rst
+
+Comparator noise enters the model as an input-referred rms from .noise at the preamplifier's
+operating point (0.24 to 0.36 mV over the corners). ngspice has no periodic noise analysis, so
+this is an estimate, and it leaves out the latch's own noise.
+
+Curves
+------
+
+.. image:: datasheet_codes.png
+   :width: 560
+
+The 32 levels at code centres after calibration, on transistors, at each corner and both
+mismatch samples of the locked run.
+
+.. image:: datasheet_residual.png
+   :width: 560
+
+The comparator's offset in conversion after the trim search, worst over 0.75, 1.15 and 1.55 V
+common mode, for the schematic and the extracted comparator.
+
+.. image:: datasheet_linearity.png
+   :width: 560
+
+DNL and INL of the model at each corner, the envelope over the 40 mismatch seeds. The
+pattern repeats every 16 codes because the same fifteen fine comparators serve every segment.
+
+.. image:: datasheet_spectrum.png
+   :width: 560
+
+Output spectrum of the model for the 97 kHz sine at tt, for the seed with the least SNDR.
+
+.. image:: comparator_layout.png
+   :width: 280
+
+The comparator with its trim array, drawn by layout/comparator.py (doc/comparator_layout.rst).
+
+The plots are made by tools/plot_datasheet.py and the table by tools/datasheet_table.py, from
+the outputs of one sign-off run (``make datasheet-plots datasheet-table``).
+
+Known limits
+------------
+
+The model misses DNL and INL at every corner. Word 8 of the trim DAC shifts the trip point by
+2.4 mV more than word 7 where one step is expected, and vhold moves by up to 1.6 mV between the
+coarse and the fine decision at ff_hot, which moves the fine thresholds alone
+(doc/failures/model.rst). The converter's configuration still simulates the comparator's
+schematic, whose residual offset misses 1.2 mV in two of ten samples at tt. Each open item is in
+signoff/pending.
