@@ -74,14 +74,34 @@ sample taken at falling edge n is in d[7:0] shortly after rising edge n+1.
    * - + 6.9 to 9.6 ns
      - the string is released and precharged to vin, and tracking resumes
 
-The delays are the logic bench's at the three corners and the four crossings (doc/crossings.rst).
+The delays are the logic bench's at the three corners and the four crossings, from the two runs
+of 2026-12-23 that doc/crossings.rst describes.
+
+::
+
+               track n           hold n                 track n+1
+    clk      __/''''''''''''''''\_______________________/''''''''''''''''\____
+    vhold      follows vin       | sample n held
+    coarse                       +4.0..5.4 ns: fire, thermometer latched
+    sel, string                       +3.7..4.8 ns more: string on segment k
+    fine                                                 ^ fire
+    d[7:0]   ===== code n-1 ===========================X=+4.9..6.8 ns== code n ==
+    string                                               +6.9..9.6 ns: released, precharged to vin
 
 Calibration starts when rst_n is released. cal_seq raises cal, which the core takes at the next
 falling edge of its select enable. Every comparator then sees its own reference on both inputs
 and the fine string is held on segment 8. The sequencer searches all thirty trim words at once,
 the sign first and then magnitude bits 3 to 0, each decision the majority of three samples taken
 after the new word has settled. Calibration ends about 22 cycles after reset release, when cal
-falls and done rises. Codes are valid from the first conversion after done. The trim words stay
+falls and done rises.
+
+::
+
+    rst_n    ____/''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''
+    cal      ______/'''''''''''''''''''''''''''''''''''''''''''''\______________
+    done     ____________________________________________________/''''''''''''''
+                   |sign|bit 3|bit 2|bit 1|bit 0| (3 reads each) | conversions
+                   |<------ about 22 clock cycles -------------->| Codes are valid from the first conversion after done. The trim words stay
 until the next reset, and the sequencer is idle in conversion.
 
 Operating conditions
@@ -160,7 +180,9 @@ Output spectrum of the model for the 97 kHz sine at tt, for the seed with the le
 The comparator with its trim array, drawn by layout/comparator.py (doc/comparator_layout.rst).
 
 The plots are made by tools/plot_datasheet.py and the table by tools/datasheet_table.py, from
-the outputs of one sign-off run (``make datasheet-plots datasheet-table``).
+the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The table and the
+plots here come from the clean-clone CI run of commit e714d36 (2026-12-24, 55 minutes on 8
+cores), which also gave the comparator-noise estimate above.
 
 Known limits
 ------------
@@ -169,5 +191,6 @@ The model misses DNL and INL at every corner. Word 8 of the trim DAC shifts the 
 2.4 mV more than word 7 where one step is expected, and vhold moves by up to 1.6 mV between the
 coarse and the fine decision at ff_hot, which moves the fine thresholds alone
 (doc/failures/model.rst). The converter's configuration still simulates the comparator's
-schematic, whose residual offset misses 1.2 mV in two of ten samples at tt. Each open item is in
+schematic, whose residual offset misses 1.2 mV in two of ten samples at tt (1.41 and 1.93 mV
+in the same CI run). Each open item is in
 signoff/pending.

@@ -275,3 +275,17 @@ points and iterations of each phase at tt stayed within 10% of those in the tabl
 cost is in the iteration. On an 8 us cut the extraction made an iteration 42% dearer, and
 neither grounding its coupling capacitors nor dropping its dummies brought that back
 (doc/failures/layout.rst).
+
+The model beside the converter
+------------------------------
+
+Since the adc bench runs the model's nominal block simulations (ladder, front end and one
+comparator, no mismatch runs) beside the converter, in a second thread, a run prints
+``model_block_minutes``: 0.98 to 1.19 minutes in the clean-clone CI run of commit e714d36,
+while the converter itself took 45.0 to 49.0 minutes, six runs at once on 8 cores beside the
+comp and model benches. The whole CI took 55.4 minutes real and 327 CPU-minutes.
+
+Machines of the same kind differ. On 2026-12-23, two tt runs of the same deck at once
+(``signoff sim``) took 72.8 and 73.3 minutes, and that day's clean-clone CI was cut off before
+its end. So a run time is compared only against a reference started beside it, and the adc
+bench's limit of 105 minutes is set for the slower machine.

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import datasheet_table  # noqa: E402
 
-ROWS = {"levels32": ("at most 1", "max", "LSB", False), "sndr": ("at least 46", "min", "dB", False)}
+ROWS = {"levels32": ("at most 1", "max", "LSB", False, "adc"), "sndr": ("at least 46", "min", "dB", False, "model")}
 
 
 def write(tmp_path, lines):
@@ -44,3 +44,22 @@ def test_a_missing_or_garbled_values_file_fails(tmp_path):
     bad.write_text("row,value\nlevels32,1\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.results(bad, ROWS)
+
+
+def test_limits_name_the_bench_and_refuse_a_row_without_one(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[spec]]\nname = "sndr"\nfigure = "model.sndr_db"\nmin = 46\nunit = "dB"\n')
+    assert datasheet_table.limits(good) == {"sndr": ("at least 46", "min", "dB", False, "model")}
+    bad = tmp_path / "bad.toml"
+    bad.write_text('[[spec]]\nname = "sndr"\nmin = 46\n')
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.limits(bad)
+
+
+def test_the_table_names_the_run_and_the_bench():
+    table = {"sndr": {"tt": (47.1, 1, "schematic")}}
+    text = datasheet_table.rst({"adc": (ROWS, table)}, "test run")
+    assert "test run" in text
+    assert "adc, model bench: schematic" in text
+    assert "47.1" in text
+    assert "adc, adc bench: not measured" in text

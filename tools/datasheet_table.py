@@ -1,7 +1,8 @@
 """Write the datasheet's table of results from the values.csv of sign-off runs (make datasheet-table).
 
 Each row of the locked limits gets its worst value at each corner, in the direction its limit
-binds, and the netlist it was measured on.
+binds, the bench that printed it (the model bench is the behavioural model on parameters from block
+simulations) and the netlist it was measured on.
 """
 
 import argparse
@@ -18,14 +19,17 @@ class TableError(RuntimeError):
 
 
 def limits(path):
-    """{row: (limit text, 'max' or 'min', unit, stretch)} of a locked limits file."""
+    """{row: (limit text, 'max' or 'min', unit, stretch, bench)} of a locked limits file."""
     table = tomllib.loads(Path(path).read_text())
     found = {}
     for row in table.get("spec", []):
+        bench, dot, _ = row.get("figure", "").partition(".")
+        if not dot or not bench:
+            raise TableError(f"row {row['name']} of {path} names no bench.figure")
         if "max" in row:
-            found[row["name"]] = (f"at most {row['max']:g}", "max", row.get("unit", ""), row.get("stretch", False))
+            found[row["name"]] = (f"at most {row['max']:g}", "max", row.get("unit", ""), row.get("stretch", False), bench)
         elif "min" in row:
-            found[row["name"]] = (f"at least {row['min']:g}", "min", row.get("unit", ""), row.get("stretch", False))
+            found[row["name"]] = (f"at least {row['min']:g}", "min", row.get("unit", ""), row.get("stretch", False), bench)
         else:
             raise TableError(f"row {row['name']} of {path} has no limit")
     return found
@@ -72,7 +76,7 @@ def rst(configurations, run):
              ".. list-table::", "   :header-rows: 1", "   :widths: 22 12 13 13 13 27", "",
              "   * - Row", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot", "     - Source"]
     for name, (rows, table) in configurations.items():
-        for row, (limit, _, unit, stretch) in rows.items():
+        for row, (limit, _, unit, stretch, bench) in rows.items():
             measured = table.get(row, {})
             cells = []
             for corner in CORNERS:
@@ -82,7 +86,7 @@ def rst(configurations, run):
                 else:
                     cells.append("")
             netlists = sorted({entry[2] for entry in measured.values()})
-            source = f"{name}: " + (", ".join(netlists) if netlists else "not measured")
+            source = f"{name}, {bench} bench: " + (", ".join(netlists) if netlists else "not measured")
             label = row + (" (stretch)" if stretch else "")
             lines += [f"   * - {label}", f"     - {limit} {unit}".rstrip()] + [f"     - {cell}".rstrip() for cell in cells]
             lines.append(f"     - {source}")

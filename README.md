@@ -29,52 +29,64 @@ reference and searches all thirty trim words at once.
 
 ## Results
 
+The datasheet (doc/datasheet.rst) gives the pins, timing, conditions and every row at every
+corner, with its curves.
+
 The comparator and its bias diode are drawn (doc/comparator_layout.rst) and signoff/comp.toml
 signs them off on the extracted netlists (SIGNOFF PASS). The whole converter still simulates
 the comparator's schematic, because the first drawing misconverted in the adc run
 (doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
-schematic. The figures were made by the clean-clone CI run of commit d7ba111 (`bash .ci/run`
-with an empty HOME, both configurations at once, 2026-12-23) at the shared setting `trtol=2
-xtrtol=2`, which gave the same adc and schematic comp figures as the run of 709045b before it.
-Offsets are after trim. A row
-not met, and every part not built yet, stands in signoff/pending with its reason.
+schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
+block simulations of the schematic at the same corner. The figures were made by the clean-clone
+CI run of commit e714d36 (`bash .ci/run` with an empty HOME, both configurations at once,
+2026-12-24) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
+and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | offset_residual | at most 1.2 mV | 1.93, not met (2 of 10 over) | 1.15 | 0.78 | comp bench, schematic, 10 samples a corner |
 | offset_residual, drawn comparator | at most 1.2 mV | 0.82 | 0.68 | 0.57 | comp bench, extracted, signoff/comp.toml, 10 samples a corner |
-| trim_range_pos / neg | at least 15 mV | | | 16.6 / 16.7 (worst of all) | comp bench, schematic |
+| trim_range_pos / neg | at least 15 mV | 16.8 / 17.5 | 17.0 / 18.2 | 16.6 / 16.7 | comp bench, schematic, worst of 10 samples |
 | ladder_switch | at most 1 % | 0.86 % | 0.95 % | 0.83 % | ladder bench |
 | levels32_tt, levels32 | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench, samples 1 and 2 |
 | ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench |
 | cal_cycles | at most 64 | 21.76, 21.76 | 21.76, 21.76 | 21.76, 21.76 | adc bench |
 | power | at most 1.1 mW | 0.359, 0.370 | 0.331, 0.343 | 0.394, 0.402 | adc bench, 1 MS/s, all supplies |
-| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast` at the earlier setting with bypass, outside CI |
+| model_agreement | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench: model against transistors on the 32 levels |
+| dnl | at most 0.5 LSB | 0.94, not met | 0.80, not met | 1.07, not met | model bench, worst of 40 mismatch seeds |
+| inl | at most 0.75 LSB | 0.86, not met | 0.78, not met | 1.00, not met | model bench, worst of 40 mismatch seeds |
+| sndr | at least 46 dB | 47.13 | 47.46 | 47.55 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
+| seq_bench, seq_reset | no failure, no unknown output | 0, 0 | | | seq bench in Icarus, no analog corner: 22 cycles, 323 checks after reset |
+| flow_setup, flow_hold, flow_routed | at least 0 ns, 0 ns, no violation | 147.2 ns, 0.294 ns, 0 | | | stock OpenROAD flow on sky130hd, worst of its slow and fast corners, 1306 cells |
+| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast` at an earlier setting with bypass, outside CI |
 | fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.82 mV | 0.35 mV | ladder bench, not met |
 | coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.6 mV | ladder bench, open |
 
-The ladder rows come from `signoff sim signoff/adc.toml ladder` at the same setting outside CI,
-and the schematic comp figures equal those of `signoff sim signoff/adc.toml comp` on the same
-deck. In the CI runs of commits 8f57729 and 709045b at ff_hot and ss_cold, codes 17 and 238
-(1.5 LSB from a coarse tap) took the right segment in every run, which a 14 mV kick could have
-upset. At 1.71 V,
-85 C and fast transistors the kick reaches 164 mV (doc/crossings.rst). The core holds 2479
-MOSFETs, the extracted comparator 48 against the schematic's 38.
+The same CI run caught all four planted faults: the swapped trim sign (trim_range_pos), the
+short fine-string unit (sndr 41.3 dB at ff_hot), the repeated majority term (seq_bench 32
+failures) and the crossed pair gates of the drawn comparator (LVS). In the CI runs of commits
+8f57729 and 709045b at ff_hot and ss_cold, codes 17 and 238 (1.5 LSB from a coarse tap) took
+the right segment in every run, which a 14 mV kick could have upset. At 1.71 V, 85 C and fast
+transistors the kick reaches 164 mV (doc/crossings.rst). The core holds 2479 MOSFETs, the
+extracted comparator 48 against the schematic's 38.
 
 ## Simulation cost
 
 | Run | Real time | Memory |
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
-| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run above, against 30 minutes | 53.0 to 56.1 minutes of ngspice, not met | 1.8 GB resident, read with ps during the CI run of 709045b |
+| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of e714d36, against 30 minutes | 45.0 to 49.0 minutes, not met | 1.8 GB resident, read with ps during that run |
+| the same at tt, two at once (`signoff sim`, 2026-12-23, another machine of this kind) | 72.8 to 73.3 minutes | not measured |
+| model bench, block simulations of one corner (its printed block_minutes), in the CI run of e714d36 | 0.84 to 1.37 minutes | 0.94 GB resident for the front-end deck, read with ps during that run |
 | adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
-| CI, clean clone, both configurations with both planted faults | 60.1 minutes | not measured |
+| CI, clean clone of e714d36, 8 cores, both configurations with all four planted faults | 55.4 minutes real, 327 CPU-minutes | not measured |
 
 The whole-converter deck starts from zero supplies and runs at the configuration's `trtol=2
-xtrtol=2` with KLU and a 50 ns step cap. The 25.5 to 28.0 minutes of the earlier CI run were
+xtrtol=2` with KLU and a 50 ns step cap. The 25.5 to 28.0 minutes of an earlier CI run were
 made with bypass=1, which froze slow settling by about 1 mV and was dropped
-(doc/simulation_cost.rst, doc/failures/integration.rst).
+(doc/simulation_cost.rst, doc/failures/integration.rst). At 327 CPU-minutes CI does not fit two
+cores within 120 minutes; that is listed in signoff/pending (adc_run_time).
 
 ## Layout of the repository
 
