@@ -3,10 +3,8 @@
 import json
 import math
 import os
-import resource
 import statistics
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -290,35 +288,21 @@ def figures(nominal, mismatch, instances, seed):
 
 # runs
 
-def timed(name, body, folder, header, netlist):
-    start = time.monotonic()
-    found = spice.run(name, body, folder, header, netlist)
-    wall = time.monotonic() - start
-    log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    elapsed = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("Total elapsed time")]
-    print(f"{name}: wall {wall:.1f} s, ngspice elapsed {elapsed[-1] if elapsed else '?'} s", file=sys.stderr)
-    return found
-
-
 def simulate(folder, header, netlist, mismatch_seed=MISMATCH_SEED, instances=INSTANCES):
     """The comparator's parameters at the header's corner. A mismatch_seed of None leaves out the
     mismatch run, and its spreads are then None."""
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        nominal = pool.submit(timed, "comparator", nominal_body(), folder, header, netlist)
+        nominal = pool.submit(spice.run, "comparator", nominal_body(), folder, header, netlist)
         spread = None
         if mismatch_seed is not None:
             mismatched = folder / "header_mismatch.spice"
             mismatched.write_text(spice.mismatch_header(header.read_text(), mismatch_seed))
-            spread = pool.submit(timed, "comparator_mismatch", mismatch_body(instances), folder, mismatched, netlist)
+            spread = pool.submit(spice.run, "comparator_mismatch", mismatch_body(instances), folder, mismatched, netlist)
         nominal = nominal.result()
         spread = spread.result() if spread else None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"comparator runs: {cpu:.1f} s CPU in all", file=sys.stderr)
     return figures(nominal, spread, instances if spread else 0, mismatch_seed)
 
 

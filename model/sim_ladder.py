@@ -2,10 +2,7 @@
 
 import json
 import math
-import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 from model import spice
@@ -17,9 +14,6 @@ MISMATCH_SEEDS = (11, 12, 13)
 # the segment whose fine units are read under mismatch, the one calibration uses
 MISMATCH_SEGMENT = 8
 MINIMUM_LEVELS = 3
-RUSAGE = {"analysis_s": r"Total analysis time \(seconds\) = (\S+)",
-          "points": r"Accepted timepoints = (\S+)",
-          "iterations": r"Total iterations = (\S+)"}
 
 
 def positive(name, values):
@@ -145,29 +139,6 @@ def front_end_figures(found, coarse_taps, settled_taps):
             "settle_time_ns": times[0]}, residual
 
 
-def usage(log):
-    """The rusage figures that a run's log holds, where it holds them."""
-    text = Path(log).read_text(errors="replace")
-    found = {}
-    for name, pattern in RUSAGE.items():
-        matches = re.findall(pattern, text)
-        if matches:
-            found[name] = float(matches[-1])
-    return found
-
-
-def timed_run(name, body, folder, header, netlist):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    found = spice.run(name, body, folder, header, netlist)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    stats = usage(Path(folder) / f"{name}.log")
-    words = ", ".join(f"{key} {value:g}" for key, value in stats.items())
-    print(f"{name}: wall {time.monotonic() - start:.1f} s, cpu {cpu:.1f} s, {words}", file=sys.stderr)
-    return found
-
-
 def simulate(folder, header, netlist, mismatch_seeds=MISMATCH_SEEDS):
     return measure(folder, header, netlist, mismatch_seeds)[0]
 
@@ -178,7 +149,7 @@ def measure(folder, header, netlist, mismatch_seeds=MISMATCH_SEEDS):
     ladder_body = (BENCHES / "ladder_op.sp").read_text()
 
     # nominal ladder
-    found = timed_run("ladder_op", ladder_body, folder, header, netlist)
+    found = spice.run("ladder_op", ladder_body, folder, header, netlist)
     ladder = ladder_figures(found)
     coarse_taps = [spice.one(found, f"coarse{k}") for k in range(SEGMENTS + 1)]
 
@@ -188,7 +159,7 @@ def measure(folder, header, netlist, mismatch_seeds=MISMATCH_SEEDS):
     for seed in mismatch_seeds:
         copy = folder / f"header_seed{seed}.spice"
         copy.write_text(spice.mismatch_header(header_text, seed))
-        found = timed_run(f"ladder_seed{seed}", ladder_body, folder, copy, netlist)
+        found = spice.run(f"ladder_seed{seed}", ladder_body, folder, copy, netlist)
         coarse.append(coarse_resistances(found))
         fine.append(fine_resistances(found, MISMATCH_SEGMENT))
     ladder["sigma_rs"] = pooled_sigma(coarse) if mismatch_seeds else None
@@ -196,7 +167,7 @@ def measure(folder, header, netlist, mismatch_seeds=MISMATCH_SEEDS):
     ladder["mismatch_seeds"] = list(mismatch_seeds)
 
     # front end
-    found = timed_run("front_end", (BENCHES / "front_end.sp").read_text(), folder, header, netlist)
+    found = spice.run("front_end", (BENCHES / "front_end.sp").read_text(), folder, header, netlist)
     front_end, residual = front_end_figures(found, coarse_taps, ladder["fine_taps_v"])
     return {"ladder": ladder, "front_end": front_end}, residual
 

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +13,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"could not find a valid modelname|unable to open", re.I | re.M)
 MISMATCH_OFF = re.compile(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)0\s*$")
 SEED = re.compile(r"(?im)^(\.options?\s+.*?\bseed\s*=\s*)\d+")
+# what 'rusage all' prints of a run's cost, read from its own log: the processes beside it don't count
+USAGE = {"elapsed_s": r"Total elapsed time \(seconds\) = (\S+)",
+         "analysis_s": r"Total analysis time \(seconds\) = (\S+)",
+         "points": r"Accepted timepoints = (\S+)",
+         "iterations": r"Total iterations = (\S+)"}
 
 
 class SimulationError(RuntimeError):
@@ -44,11 +51,43 @@ def mismatch_header(header_text, seed):
     return text
 
 
+def batch(folder, deck, minutes, cost=None):
+    """Run ngspice -b on a deck in folder, logging to the deck's name with .log; returns the log's text.
+
+    A time-out, a non-zero exit or an error line in the log raises SimulationError. A cost dict, where
+    given, gets the run's own CPU seconds and peak resident memory, read from its exit status.
+    """
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, used = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                child.kill()
+                child.wait()
+                raise SimulationError(f"deck {deck} ran past {minutes} minutes")
+            time.sleep(0.2)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    # ru_maxrss is in kilobytes on Linux
+    if cost is not None:
+        cost.update(cpu_s=used.ru_utime + used.ru_stime, peak_rss_gb=used.ru_maxrss / 1e6)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if child.returncode != 0 or found:
+        raise SimulationError(f"deck {deck} failed (exit {child.returncode}): {found[0] if found else 'see ' + str(log)}")
+    return text
+
+
 def run(name, body, folder, header, netlist, minutes=10):
     """Run one deck: header and netlist included, then the body. Returns {name: [values]} of 'name = value' lines.
 
     header and netlist are paths. The body holds the circuit, sources and a control block with
     'set num_threads=1'. Any ngspice error, a non-zero exit or a time-out raises SimulationError.
+    The deck's wall time and the cost its log reports go to stderr.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,20 +96,23 @@ def run(name, body, folder, header, netlist, minutes=10):
         raise SimulationError("SPICE_USERINIT_DIR is not set: run the block simulations through signoff")
     if "num_threads=1" not in body:
         raise SimulationError(f"deck {name} does not set num_threads=1")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* model block simulation {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"deck {name} ran past {minutes} minutes") from error
-    text = log.read_text(errors="replace")
-    found = FAILURE.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"deck {name} failed (exit {done.returncode}): {found[0] if found else 'see ' + str(log)}")
+    (folder / f"{name}.sp").write_text(f"* model block simulation {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    start = time.monotonic()
+    cost = {}
+    text = batch(folder, f"{name}.sp", minutes, cost)
+    words = ", ".join(f"{key} {value:g}" for key, value in {**usage(text), **cost}.items())
+    print(f"{name}: wall {time.monotonic() - start:.1f} s, {words}", file=sys.stderr)
     return values(text)
+
+
+def usage(text):
+    """The rusage figures that a run's log holds, where it holds them."""
+    found = {}
+    for name, pattern in USAGE.items():
+        matches = re.findall(pattern, text)
+        if matches:
+            found[name] = float(matches[-1])
+    return found
 
 
 def values(text):

@@ -48,3 +48,31 @@ def test_run_refuses_to_start_without_signoffs_start_up_file(tmp_path, monkeypat
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(spice.SimulationError, match="SPICE_USERINIT_DIR"):
         spice.run("deck", ".control\nset num_threads=1\nop\n.endc\n", tmp_path, tmp_path / "h", tmp_path / "n")
+
+
+def test_the_rusage_lines_are_read_from_a_log():
+    text = ("Total elapsed time (seconds) = 40.1\nTotal iterations = 3549\nAccepted timepoints = 778\n"
+            "Total analysis time (seconds) = 32.8\n")
+    assert spice.usage(text) == {"elapsed_s": 40.1, "analysis_s": 32.8, "points": 778, "iterations": 3549}
+    assert spice.usage("no figures\n") == {}
+
+
+def test_batch_returns_the_log_of_a_deck_and_fails_on_an_error_line(tmp_path):
+    (tmp_path / "good.sp").write_text("* good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"current = $&v1#branch\"\n.endc\n.end\n")
+    cost = {}
+    text = spice.batch(tmp_path, "good.sp", 1, cost)
+    # ngspice itself takes tens of MB and well under a minute for this deck
+    assert 0 < cost["cpu_s"] < 60
+    assert 0.005 < cost["peak_rss_gb"] < 2
+    assert spice.one(spice.values(text), "current") == pytest.approx(-1e-3)
+    assert (tmp_path / "good.log").read_text() == text
+    (tmp_path / "bad.sp").write_text("* bad\n.include nowhere.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.batch(tmp_path, "bad.sp", 1)
+
+
+def test_batch_stops_a_deck_past_its_time(tmp_path):
+    (tmp_path / "slow.sp").write_text("* slow\nr1 a 0 1k\nv1 a 0 sin(0 1 1meg)\n.control\nset num_threads=1\n"
+                                      "tran 1p 100m\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.batch(tmp_path, "slow.sp", 0.02)

@@ -171,12 +171,6 @@ def test_front_end_refuses_a_wrong_segment_and_a_short_run():
         sim_ladder.front_end_figures(found, coarse, ladder["fine_taps_v"])
 
 
-def test_the_rusage_lines_are_read_from_a_log(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total iterations = 3549\nAccepted timepoints = 778\nTotal analysis time (seconds) = 32.8\n")
-    assert sim_ladder.usage(log) == {"analysis_s": 32.8, "points": 778, "iterations": 3549}
-
-
 def test_figure_lines_read_back_as_figures():
     from model.spice import values
 
