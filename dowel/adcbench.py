@@ -6,7 +6,6 @@ $SIGNOFF_DIR and prints 'name = number' lines. ADC_BENCH_RUN picks the run (dowe
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +24,6 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SAVED = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)", "v(cal_int)",
          "v(vhold)", "v(t8)", "v(f8)", "v(clk)",
          *(f"v(sel{k})" for k in range(16)), "i(vavdd)", "i(vdvdd)", "i(vrefh_src)", "i(vrefl_src)"]
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 # A failed operating point silently becomes a transient one that leaves latches metastable. The supplies start
 # from zero, so this should never happen; gmin stepping that completes is a converged operating point.
 FALLBACK = re.compile(r"stepping failed|transient op", re.I)
@@ -105,21 +103,12 @@ def run_ngspice(folder, text, minutes):
     link = folder / "cal_seq.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    log = folder / "adc_run.log"
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", "adc_run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"ngspice ran past {minutes} minutes") from error
-    text = log.read_text(errors="replace")
-    found = FAILURE.search(text)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {found[0] if found else 'see adc_run.log'}")
+    cost = {}
+    text = model_spice.batch(folder, "adc_run.sp", minutes, cost)
     fallback = FALLBACK.search(text)
     if fallback:
         raise BenchError(f"the operating point did not converge directly ({fallback[0]}): see adc_run.log")
-    return text
+    return text, cost
 
 
 def trim_words(log_text):
@@ -247,7 +236,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(model_bench.block_parameters, folder / "model", header, netlist, False) \
             if plan.kind == "main" else None
-        log_text = run_ngspice(folder, text, minutes)
+        log_text, run_cost = run_ngspice(folder, text, minutes)
         parameters, block_seconds = blocks.result() if blocks else (None, 0.0)
     costs = phase_costs(log_text, [name for name, _, _ in plan.phase_bounds()])
     waves = rawfile.read(folder / "adc.raw")
@@ -269,6 +258,9 @@ def main():
               f"{cost['seconds'] / 60:.1f} minutes")
     results["run_minutes"] = sum(cost["seconds"] for cost in costs.values()) / 60
     results["run_points"] = sum(cost["points"] for cost in costs.values())
+    # the ngspice process's own CPU time and peak resident memory, from its exit status
+    results["run_cpu_minutes"] = run_cost["cpu_s"] / 60
+    results["run_peak_gb"] = run_cost["peak_rss_gb"]
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
