@@ -283,7 +283,14 @@ Since the adc bench runs the model's nominal block simulations (ladder, front en
 comparator, no mismatch runs) beside the converter, in a second thread, a run prints
 ``model_block_minutes``: 0.98 to 1.19 minutes in the clean-clone CI run of commit e714d36,
 while the converter itself took 45.0 to 49.0 minutes, six runs at once on 8 cores beside the
-comp and model benches. The whole CI took 55.4 minutes real and 327 CPU-minutes.
+comp and model benches. The whole CI took 55.4 minutes real and 327 user CPU-minutes.
+
+Since commit b95c723 the adc bench also prints ``run_cpu_minutes`` and ``run_peak_gb``, the
+ngspice process's own CPU time and peak resident memory from its exit status. In the clean-clone
+CI run of that commit, on another machine the same day, the converter took 51.7 to 56.0 minutes
+(50.9 to 54.3 CPU-minutes, 1.81 GB peak), ``model_block_minutes`` read 1.35 to 1.66, and the
+whole CI 64.6 minutes real and 383 user CPU-minutes, with at most 16.9 GB of the machine in use
+(``free`` read every 10 s). Both runs gave the same values.csv row for row.
 
 Machines of the same kind differ. On 2026-12-23, two tt runs of the same deck at once
 (``signoff sim``) took 72.8 and 73.3 minutes, and that day's clean-clone CI was cut off before

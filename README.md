@@ -38,8 +38,9 @@ the comparator's schematic, because the first drawing misconverted in the adc ru
 (doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
 schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
 block simulations of the schematic at the same corner. The figures were made by the clean-clone
-CI run of commit e714d36 (`bash .ci/run` with an empty HOME, both configurations at once,
-2026-12-24) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
+CI run of commit b95c723 (`bash .ci/run` with an empty HOME, both configurations at once,
+2026-12-24) at the shared setting `trtol=2 xtrtol=2`; the run of e714d36 the same day gave the
+same values.csv row for row. Offsets are after trim. A row not met,
 and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -75,18 +76,23 @@ extracted comparator 48 against the schematic's 38.
 | Run | Real time | Memory |
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
-| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of e714d36, against 30 minutes | 45.0 to 49.0 minutes, not met | 1.8 GB resident, read with ps during that run |
+| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of b95c723, against 30 minutes | 51.7 to 56.0 minutes, not met; 50.9 to 54.3 CPU-minutes (its run_cpu_minutes) | 1.81 GB peak resident (its run_peak_gb) |
+| the same in the CI run of e714d36, earlier the same day on another machine | 45.0 to 49.0 minutes | 1.8 GB resident, read with ps |
 | the same at tt, two at once (`signoff sim`, 2026-12-23, another machine of this kind) | 72.8 to 73.3 minutes | not measured |
-| model bench, block simulations of one corner (its printed block_minutes), in the CI run of e714d36 | 0.84 to 1.37 minutes | 0.94 GB resident for the front-end deck, read with ps during that run |
+| model bench, block simulations of one corner (its printed block_minutes), in the CI run of b95c723 | 1.19 to 1.76 minutes (0.84 to 1.37 in the run of e714d36) | 0.94 GB peak resident for the front-end deck, from its exit status (`signoff sim signoff/adc.toml model --corner tt`, 2026-12-24) |
 | adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
-| CI, clean clone of e714d36, 8 cores, both configurations with all four planted faults | 55.4 minutes real, 327 CPU-minutes | not measured |
+| CI, clean clone of b95c723, 8 cores, both configurations with all four planted faults | 64.6 minutes real, 383 user CPU-minutes and 3 system (/usr/bin/time) | 16.9 GB of the machine in use at the most, read with `free` every 10 s |
+| CI, clean clone of e714d36, 8 cores, earlier the same day on another machine | 55.4 minutes real, 327 user CPU-minutes | not measured |
 
 The whole-converter deck starts from zero supplies and runs at the configuration's `trtol=2
 xtrtol=2` with KLU and a 50 ns step cap. The 25.5 to 28.0 minutes of an earlier CI run were
 made with bypass=1, which froze slow settling by about 1 mV and was dropped
-(doc/simulation_cost.rst, doc/failures/integration.rst). At 327 CPU-minutes CI does not fit two
-cores within 120 minutes; that is listed in signoff/pending (adc_run_time).
+(doc/simulation_cost.rst, doc/failures/integration.rst). Both CI runs gave the same values.csv
+row for row, so the decks took the same path, and the model's block simulations, which nothing
+changed, took 1.19 to 1.76 minutes against 0.84 to 1.37: the 17% longer CI of b95c723 points to
+the machine. At 383 CPU-minutes CI does not fit two cores within 120 minutes, and on this machine
+it no longer fits 60 minutes on 8 cores; both are listed in signoff/pending (adc_run_time).
 
 ## Layout of the repository
 
