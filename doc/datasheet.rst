@@ -180,11 +180,11 @@ Output spectrum of the model for the 97 kHz sine at tt, for the seed with the le
 The comparator with its trim array, drawn by layout/comparator.py (doc/comparator_layout.rst).
 
 The plots are made by tools/plot_datasheet.py and the table by tools/datasheet_table.py, from
-the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The table and the
-plots here come from the clean-clone CI run of commit e714d36 (2026-12-24, 55 minutes on 8
-cores), which also gave the comparator-noise estimate above. The clean-clone CI run of commit
-b95c723 the same day (65 minutes on 8 cores of another machine) gave the same values.csv row
-for row; the table names that run.
+the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The plots here come
+from the clean-clone CI run of commit e714d36 (2026-12-24, 55 minutes on 8 cores), which also
+gave the comparator-noise estimate above. The table was made again from the clean-clone CI run
+of commit b95c723 the same day (65 minutes on 8 cores of another machine), whose values.csv was
+the same row for row, and names that run.
 
 Known limits
 ------------
