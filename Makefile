@@ -2,15 +2,18 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+ADC_CONFIG ?= signoff/adc.toml
 # one ngspice a core, at most eight: six whole-converter runs and two comparator runs at once
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 VVP := build/cosim/cal_seq.vvp build/cosim/comp_seq.vvp
-ADC_RUNS := build/signoff/adc.sim.adc/spec/adc
-SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)_sample_*/command.log; do echo "== $$log"; cat $$log; done
+# benches/adc_crossings.toml holds the crossed corners; SAMPLES=N overrides the rows' sample count
+SAMPLE_FLAG = $(if $(SAMPLES),--samples $(SAMPLES))
+ADC_RUNS = build/signoff/$(basename $(notdir $(ADC_CONFIG))).sim.adc/spec/adc
+SHOW_RUNS = @for log in $(ADC_RUNS)/$(CORNER)*/command.log; do echo "== $$log"; cat $$log; done
 # the tight reference that a simulator setting of the adc bench is checked against
 REFERENCE_OPTIONS := xtrtol=1 reltol=1e-4
 
-.PHONY: all cosim core layout plots datasheet-plots datasheet-table sim model seq flow fast rearm setting-check check test signoff clean
+.PHONY: all cosim core layout plots datasheet-plots datasheet-table sim model seq flow fast rearm spread setting-check check test signoff clean
 
 all: cosim core layout
 
@@ -54,7 +57,7 @@ cells/adc_core.spice: tools/make_core.py
 
 # whole converter at one corner, both mismatch samples, codes and figures printed
 sim: all
-	signoff sim signoff/adc.toml adc --corner $(CORNER)
+	signoff sim $(ADC_CONFIG) adc --corner $(CORNER) $(SAMPLE_FLAG)
 	$(SHOW_RUNS)
 
 # the model at every corner: block simulations, then DNL, INL and SNDR over 40 seeds
@@ -76,6 +79,11 @@ fast: all
 # reset asserted in the middle of the search: overlap_ns must stay 0
 rearm: all
 	ADC_BENCH_RUN=rearm signoff sim signoff/adc.toml adc --corner $(CORNER)
+	$(SHOW_RUNS)
+
+# levels off the code centres and 10 mV beyond each reference, outside CI
+spread: all
+	ADC_BENCH_RUN=spread signoff sim $(ADC_CONFIG) adc --corner $(CORNER) $(SAMPLE_FLAG)
 	$(SHOW_RUNS)
 
 # block benches at the crossed corners, once outside CI (doc/crossings.rst)

@@ -2,7 +2,8 @@ ladder bench: every segment from a precharged string
 
 * Each 1470 ns window holds pre high for 460 ns (a track phase at 1 MS/s), then one sel_k
 * for 1000 ns after a 10 ns gap. The precharge level is the middle of segment k in windows
-* 0..15 and the top of segment 7 in window 16. Fine taps are compared at 200 ns and 440 ns
+* 0..15 and the top of segment 7 in window 16. Window 17 precharges 10 mV above vrefh with
+* no segment selected, for the current the string ends draw from vin. Fine taps are compared at 200 ns and 440 ns
 * after sel_k rises with their value at 900 ns. The coarse taps are read 3, 4 and 5 ns after
 * pre falls, where the coarse comparators decide at the three corners, against their
 * undisturbed level in window 0.
@@ -23,7 +24,7 @@ vvin vin_s 0 pwl(0 0.7750
 + 1440n 0.7750 1441n 0.8250 2910n 0.8250 2911n 0.8750 4380n 0.8750 4381n 0.9250 5850n 0.9250 5851n 0.9750
 + 7320n 0.9750 7321n 1.0250 8790n 1.0250 8791n 1.0750 10260n 1.0750 10261n 1.1250 11730n 1.1250 11731n 1.1750
 + 13200n 1.1750 13201n 1.2250 14670n 1.2250 14671n 1.2750 16140n 1.2750 16141n 1.3250 17610n 1.3250 17611n 1.3750
-+ 19080n 1.3750 19081n 1.4250 20550n 1.4250 20551n 1.4750 22020n 1.4750 22021n 1.5250 23490n 1.5250 23491n 1.1500
++ 19080n 1.3750 19081n 1.4250 20550n 1.4250 20551n 1.4750 22020n 1.4750 22021n 1.5250 23490n 1.5250 23491n 1.1500 24960n 1.1500 24961n {vrefh + 0.01}
 + )
 rvin vin_s vin 1k
 rhold vin_s vhold 1k
@@ -175,7 +176,7 @@ itt14 t15 xdut.f16 pulse(0 100u 21970n 10n 10n 60n 1)
 itb15 t15 xdut.f0 pulse(0 100u 23440n 10n 10n 60n 1)
 itt15 vrefh xdut.f16 pulse(0 100u 23440n 10n 10n 60n 1)
 
-.save v(vrefh) v(vrefl) v(xdut.f0) v(xdut.f16) i(vrl)
+.save v(vrefh) v(vrefl) v(xdut.f0) v(xdut.f16) i(vrl) i(vvin)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .save v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 
@@ -280,6 +281,11 @@ while w < 18
   let w = w + 1
 end
 
+* string-end leakage late in the last precharge, input 10 mV above vrefh, no segment selected
+let ia = floor((17 * tw + 400n) / 1n + 0.5)
+let ib = floor((17 * tw + 440n) / 1n + 0.5)
+let leak = abs(mean(i(vvin)[ia,ib]))
+
 let rs_ohm = rs
 let ron_max_ohm = ronmax
 let switch_ratio_pct = 100 * ronmax / rs
@@ -294,6 +300,8 @@ echo "settle_200ns_mv = $&settle_200ns_mv"
 echo "settle_440ns_mv = $&settle_440ns_mv"
 echo "settle_top_440ns_mv = $&settle_top_440ns_mv"
 echo "coarse_kick_mv = $&coarse_kick_mv"
+let leak_ua = 1e6 * leak
+echo "leak_ua = $&leak_ua"
 .endc
 
 .end

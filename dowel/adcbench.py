@@ -170,7 +170,7 @@ def conversion_figures(plan, waves, vdd):
         by_phase.setdefault(conversion.phase, []).append(conversion)
     measured = {phase: measure.codes(waves, [c.sample for c in items], threshold) for phase, items in by_phase.items()}
     ideal = {phase: np.array([c.code for c in items]) for phase, items in by_phase.items()}
-    names = {"levels": "code_err_lsb", "levels_2m": "code_err_2m_lsb"}
+    names = {"levels": "code_err_lsb", "levels_2m": "code_err_2m_lsb", "spread": "spread_err_lsb"}
     for phase in measured:
         if phase in names:
             results[names[phase]] = measure.worst_error(measured[phase], ideal[phase])
@@ -195,8 +195,9 @@ def conversion_figures(plan, waves, vdd):
         results["digital_mw"] = measure.average_power(waves, {"i(vdvdd)": plan.dvdd}, start, stop) * 1e3
 
     # vhold from just after the hold starts to just before the fine decision
-    holds = by_phase.get("levels") or by_phase.get("levels_2m")
-    period = plan.period if holds[0].phase == "levels" else plan.fast_period
+    periods = {"levels": plan.period, "levels_2m": plan.fast_period, "spread": plan.period}
+    phase = next(name for name in periods if name in by_phase)
+    holds, period = by_phase[phase], periods[phase]
     settled = [c.sample - 0.6 * period - period / 2 + 5e-9 for c in holds]
     decided = [c.sample - 0.6 * period - 2e-9 for c in holds]
     drift = measure.sample(waves, "v(vhold)", decided) - measure.sample(waves, "v(vhold)", settled)
@@ -248,6 +249,8 @@ def main():
         for phase, codes in measured.items():
             ideal = [c.code for c in plan.conversions if c.phase == phase]
             print(f"# {phase}: " + " ".join(f"{got}/{want}" for got, want in zip(codes, ideal)))
+        if "spread" in measured:
+            print("# spread volts: " + " ".join(f"{c.volts:.4f}" for c in plan.conversions if c.phase == "spread"))
         if parameters is not None:
             results["model_diff_lsb"] = model_agreement(parameters, plan, measured)
             results["model_block_minutes"] = block_seconds / 60

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from dowel import adcbench
+from dowel import adcbench, measure
 from dowel.plan import Plan
 
 
@@ -89,3 +90,48 @@ def test_model_agreement_needs_the_32_levels():
     from test_model import ideal_parameters
     with pytest.raises(adcbench.BenchError):
         adcbench.model_agreement(ideal_parameters(), plan, {})
+
+
+def spread_waves(plan, codes, offset, droop):
+    """Each code on the output bits around its sample, and vhold following the input with an offset and droop in each hold."""
+    time = np.arange(0.0, plan.stop, 1e-9)
+    waves = {"time": time}
+    register = np.zeros(time.size, dtype=int)
+    in_times, in_values = np.array(plan.input_pwl()).T
+    vhold = np.interp(time, in_times, in_values)
+    for conversion, code in zip(plan.conversions, codes):
+        register[np.abs(time - conversion.sample) < 0.3 * plan.period] = code
+        start = conversion.sample - 1.1 * plan.period
+        hold = (time >= start) & (time < start + plan.period / 2)
+        vhold[hold] += offset - droop * (time[hold] - start) / (plan.period / 2)
+    for bit in range(8):
+        waves[f"v(d{bit})"] = np.where(register >> bit & 1, plan.dvdd, 0.0)
+    waves["v(vhold)"] = vhold
+    return waves
+
+
+def test_spread_figures_count_every_level_against_its_ideal_code():
+    plan = Plan(vrefl=0.75, vrefh=1.55, dvdd=1.8, kind="spread")
+    ideal = [c.code for c in plan.conversions]
+    results, measured = adcbench.conversion_figures(plan, spread_waves(plan, ideal, 0.0, 0.0), 1.8)
+    assert list(measured["spread"]) == ideal
+    assert results["spread_err_lsb"] == 0 and results["spread_mean_err_lsb"] == 0
+    assert results["vhold_err_mv"] == pytest.approx(0, abs=1e-6)
+
+    high = list(ideal)
+    high[-2] += 1
+    results, _ = adcbench.conversion_figures(plan, spread_waves(plan, high, 1e-3, 4e-3), 1.8)
+    assert results["spread_err_lsb"] == 1
+    assert results["spread_mean_err_lsb"] == pytest.approx(1 / 34)
+    # 5 ns after the hold starts to 2 ns before the decision, of a 4 mV droop over the 500 ns hold
+    assert results["vhold_disturb_mv"] == pytest.approx(4 * 493 / 500, abs=0.01)
+    assert results["vhold_err_mv"] == pytest.approx(4 * 498 / 500 - 1, abs=0.01)
+    assert "code_err_lsb" not in results and "power_mw" not in results
+
+
+def test_spread_figures_fail_on_a_missing_bit():
+    plan = Plan(vrefl=0.75, vrefh=1.55, dvdd=1.8, kind="spread")
+    waves = spread_waves(plan, [c.code for c in plan.conversions], 0.0, 0.0)
+    del waves["v(d3)"]
+    with pytest.raises(measure.MeasureError):
+        adcbench.conversion_figures(plan, waves, 1.8)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from dowel.plan import Plan, level_codes, level_volts, pwl_text
+from dowel.plan import (SPREAD_FILE, Plan, level_codes, level_volts, pwl_text, read_spread_positions, spread_levels,
+                        spread_text)
 
 
 def test_level_order_uses_every_segment_and_position_twice():
@@ -113,3 +114,52 @@ def test_reset_rearms_mid_search_while_holding():
     assert np.interp(plan.reset_release + 1e-6, times, values) == pytest.approx(1.8)
     single = Plan(0.75, 1.55, 1.8)
     assert len(single.reset_pwl()) == 3 and single.reset_release == single.first_release
+
+
+def test_spread_file_is_what_its_generator_gives_with_two_levels_a_segment():
+    assert SPREAD_FILE.read_text() == spread_text()
+    positions = read_spread_positions()
+    assert sorted(int(position) // 16 for position in positions) == sorted(list(range(16)) * 2)
+
+
+def test_spread_file_must_hold_32_numbers(tmp_path):
+    lines = spread_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        read_spread_positions(short)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:-1] + ["12,5"]) + "\n")
+    with pytest.raises(ValueError):
+        read_spread_positions(garbled)
+
+
+def test_spread_codes_round_down_and_clamp_beyond_the_references():
+    codes, volts = spread_levels([37.61, 40.0, 0.0, 255.99], 0.75, 1.55)
+    assert codes == [37, 40, 0, 255, 0, 255]
+    assert volts[0] == pytest.approx(0.75 + 37.61 * 3.125e-3)
+    assert volts[1] == pytest.approx(0.875)
+    assert volts[-2] == pytest.approx(0.74)
+    assert volts[-1] == pytest.approx(1.56)
+
+
+def test_spread_run_holds_each_level_until_its_decision():
+    plan = Plan(0.75, 1.55, 1.8, kind="spread")
+    conversions = plan.conversions
+    assert [c.phase for c in conversions] == ["spread"] * 34
+    assert plan.start_cycle == 28
+    assert conversions[0].apply == pytest.approx(28.05e-6)
+    assert conversions[0].volts == pytest.approx(0.75 + read_spread_positions()[0] * 3.125e-3)
+    assert conversions[-1].sample == pytest.approx(62.6e-6)
+    assert plan.stop == pytest.approx(62.7e-6)
+    volts = np.array([c.volts for c in conversions])
+    assert [c.code for c in conversions] == list(np.clip(np.floor((volts - 0.75) / 3.125e-3), 0, 255).astype(int))
+    assert (conversions[-2].code, conversions[-1].code) == (0, 255)
+    assert volts[-2:] == pytest.approx([0.74, 1.56])
+    times, values = np.array(plan.input_pwl()).T
+    for conversion in conversions:
+        assert conversion.apply < conversion.sample < plan.stop
+        decision = conversion.sample - 0.6e-6
+        assert np.interp([conversion.apply + 2e-9, decision], times, values) == pytest.approx([conversion.volts] * 2)
+    assert [name for name, _, _ in plan.phase_bounds()] == ["calibration", "spread"]
+    assert plan.phase_bounds()[1][1:] == pytest.approx((28e-6, plan.stop))
