@@ -115,19 +115,23 @@ setting-check: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations at once. The six whole-converter runs hold six of the adc slots for over an
+# All three configurations at once. The six whole-converter runs hold six of the adc slots for over an
 # hour, so the adc configuration takes every core and its short benches and faults run on the
-# two slots left beside them; the drawn comparator's configuration adds one process.
+# two slots left beside them; the drawn comparator's configuration and the front end at the
+# crossed corners add one process each.
 COMP_JOBS := 1
 ADC_JOBS := $(shell [ $(JOBS) -gt 2 ] && echo $(JOBS) || echo 1)
 
 signoff: all
 	signoff run signoff/comp.toml -j $(COMP_JOBS) > build/signoff-comp.log 2>&1 & comp=$$!; \
+	signoff run signoff/frontend.toml -j $(COMP_JOBS) > build/signoff-frontend.log 2>&1 & frontend=$$!; \
 	signoff run signoff/adc.toml -j $(ADC_JOBS); adc=$$?; \
 	wait $$comp; comp=$$?; \
+	wait $$frontend; frontend=$$?; \
 	echo "== signoff run signoff/comp.toml"; cat build/signoff-comp.log; \
+	echo "== signoff run signoff/frontend.toml"; cat build/signoff-frontend.log; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	[ $$adc -eq 0 ] && [ $$comp -eq 0 ]
+	[ $$adc -eq 0 ] && [ $$comp -eq 0 ] && [ $$frontend -eq 0 ]
 
 check: all test signoff
 

@@ -3,10 +3,10 @@ ladder bench: every segment from a precharged string
 * Each 1470 ns window holds pre high for 460 ns (a track phase at 1 MS/s), then one sel_k
 * for 1000 ns after a 10 ns gap. The precharge level is the middle of segment k in windows
 * 0..15 and the top of segment 7 in window 16. Window 17 precharges 10 mV above vrefh with
-* no segment selected, for the current the string ends draw from vin. Fine taps are compared at 200 ns and 440 ns
-* after sel_k rises with their value at 900 ns. The coarse taps are read 3, 4 and 5 ns after
-* pre falls, where the coarse comparators decide at the three corners, against their
-* undisturbed level in window 0.
+* no segment selected, for the current the string ends draw from vin. Fine taps are compared
+* at 200 ns and 440 ns after sel_k rises with their value at 900 ns. The coarse taps are read
+* 3, 4 and 5 ns after pre falls, where the coarse comparators decide at the three corners,
+* against their undisturbed level in window 0.
 
 * supplies and references
 vavdd avdd_s 0 {vdd}

@@ -97,3 +97,23 @@ dummy ratio. Halving the switch to about 1 kOhm halves the channel charge. It st
 to 0.23 mV in 200 ns at ss_cold. The best dummy ratio then moved back down to 0.55. With
 0.7 dummies the pedestal was 0.37, 0.22 and 0.48 mV at tt, ss_cold and ff_hot, and with
 0.55 dummies it is 0.20, 0.05 and 0.17 mV.
+
+String ends leaked from vin at fast, hot and 1.71 V
+---------------------------------------------------
+
+At ff, 1.71 V and 85 C the whole converter read 1.524 V as code 245 instead of 247, with vhold
+6.5 mV below its input. While the string ends sit on vin during precharge, every off segment
+pfet between a string end near vrefh and a lower tap has its gate only 0.15 to 0.2 V above its
+source, and the 1950 um of lvt pfets on each end leaked into the taps through vin's 1 kOhm
+source. The ladder bench's precharge window at 10 mV above vrefh read 10.1 uA from vin there
+(0.29 uA at ff_hot with dvdd at 1.89 V), and the same current kicked the coarse taps by 164 to
+249 mV. Resizing could not help, because off-leakage times on-resistance does not change with
+width.
+
+The segment switches are now native nfets (nfet_03v3_nvt, L = 0.5) up to 1.3 V, with
+regular-Vt pfets at L = 0.18 joining them from 1.15 V and taking over near vrefh. The native
+nfet's gate sits 0.74 V or more below both of its terminals when off, and near 1.0 V it
+conducts about five times better than the lvt pfet did, so the switches got smaller as well.
+The string ends now draw 0.009 uA at that corner, the coarse kick is under 0.6 mV at every
+corner, the switches stay under 0.87% of R_S at both slow crossings, and the fine taps settle
+to 0.33 mV or better at 440 ns. Figures and runs are in doc/crossings.rst.
