@@ -2,8 +2,9 @@ ladder bench: every segment from a precharged string
 
 * Each 1470 ns window holds pre high for 460 ns (a track phase at 1 MS/s), then one sel_k
 * for 1000 ns after a 10 ns gap. The precharge level is the middle of segment k in windows
-* 0..15 and the top of segment 7 in window 16. Window 17 precharges 10 mV above vrefh with
-* no segment selected, for the current the string ends draw from vin. Fine taps are compared
+* 0..15 and the top of segment 7 in window 16. Windows 17 and 18 precharge 10 mV above vrefh
+* and 10 mV below vrefl with no segment selected, for the current the string ends draw from
+* vin. Fine taps are compared
 * at 200 ns and 440 ns after sel_k rises with their value at 900 ns. The coarse taps are read
 * 3, 4 and 5 ns after pre falls, where the coarse comparators decide at the three corners,
 * against their undisturbed level in window 0.
@@ -25,7 +26,7 @@ vvin vin_s 0 pwl(0 0.7750
 + 7320n 0.9750 7321n 1.0250 8790n 1.0250 8791n 1.0750 10260n 1.0750 10261n 1.1250 11730n 1.1250 11731n 1.1750
 + 13200n 1.1750 13201n 1.2250 14670n 1.2250 14671n 1.2750 16140n 1.2750 16141n 1.3250 17610n 1.3250 17611n 1.3750
 + 19080n 1.3750 19081n 1.4250 20550n 1.4250 20551n 1.4750 22020n 1.4750 22021n 1.5250 23490n 1.5250 23491n 1.1500 24960n 1.1500 24961n {vrefh + 0.01}
-+ )
++ 26430n {vrefh + 0.01} 26431n {vrefl - 0.01})
 rvin vin_s vin 1k
 rhold vin_s vhold 1k
 
@@ -182,7 +183,7 @@ itt15 vrefh xdut.f16 pulse(0 100u 23440n 10n 10n 60n 1)
 
 .control
 set num_threads=1
-tran 1n 25470n 0 10n
+tran 1n 26940n 0 10n
 linearize
 
 * sample indices on the 1 ns grid
@@ -266,7 +267,7 @@ end
 let kick = 0
 let i0 = floor((tconn - 5n) / 1n + 0.5)
 let w = 1
-while w < 18
+while w < 19
   let read = 5
   while read < 8
     let ik = floor((w * tw + tconn - read * 1n) / 1n + 0.5)
@@ -281,10 +282,15 @@ while w < 18
   let w = w + 1
 end
 
-* string-end leakage late in the last precharge, input 10 mV above vrefh, no segment selected
-let ia = floor((17 * tw + 400n) / 1n + 0.5)
-let ib = floor((17 * tw + 440n) / 1n + 0.5)
-let leak = abs(mean(i(vvin)[ia,ib]))
+* string-end leakage late in the last two precharges, input 10 mV beyond each reference
+let leak = 0
+let w = 17
+while w < 19
+  let ia = floor((w * tw + 400n) / 1n + 0.5)
+  let ib = floor((w * tw + 440n) / 1n + 0.5)
+  let leak = max(leak, abs(mean(i(vvin)[ia,ib])))
+  let w = w + 1
+end
 
 let rs_ohm = rs
 let ron_max_ohm = ronmax

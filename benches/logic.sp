@@ -33,42 +33,42 @@ cfirec fire_c 0 150f
 cfiref fire_f 0 150f
 ccal cal_int 0 120f
 ccalb cal_int_b 0 120f
-* ladder switch gates, estimated from the gate areas in cells/ladder.spice
-* at 8.5 fF/um2 plus 0.5 fF/um of overlap
+* ladder switch gates, estimated from the gate areas in cells/ladder.spice at 8.5 fF/um2
+* (thin oxide) or 2.98 fF/um2 (the native nfets' thick oxide), plus 0.5 fF/um of overlap
 cpre pre 0 36f
-cpreb pre_b 0 0.63p
-csel0 sel0 0 0.30p
-cselb0 sel_b0 0 0.08p
-csel1 sel1 0 0.43p
-cselb1 sel_b1 0 0.36p
-csel2 sel2 0 0.57p
-cselb2 sel_b2 0 1.09p
-csel3 sel3 0 0.91p
-cselb3 sel_b3 0 2.03p
-csel4 sel4 0 1.14p
-cselb4 sel_b4 0 2.40p
-csel5 sel5 0 1.00p
-cselb5 sel_b5 0 2.08p
-csel6 sel6 0 0.85p
-cselb6 sel_b6 0 1.77p
-csel7 sel7 0 0.76p
-cselb7 sel_b7 0 1.56p
-csel8 sel8 0 0.37p
-cselb8 sel_b8 0 1.43p
-csel9 sel9 0 0.02p
-cselb9 sel_b9 0 1.38p
-csel10 sel10 0 0.02p
-cselb10 sel_b10 0 1.30p
-csel11 sel11 0 0.02p
-cselb11 sel_b11 0 1.22p
-csel12 sel12 0 0.02p
-cselb12 sel_b12 0 0.92p
-csel13 sel13 0 0.02p
-cselb13 sel_b13 0 0.60p
-csel14 sel14 0 0.02p
-cselb14 sel_b14 0 0.55p
-csel15 sel15 0 0.02p
-cselb15 sel_b15 0 0.52p
+cpreb pre_b 0 81f
+csel0 sel0 0 0.32p
+cselb0 sel_b0 0 0.02p
+csel1 sel1 0 0.33p
+cselb1 sel_b1 0 0.02p
+csel2 sel2 0 0.34p
+cselb2 sel_b2 0 0.02p
+csel3 sel3 0 0.35p
+cselb3 sel_b3 0 0.02p
+csel4 sel4 0 0.37p
+cselb4 sel_b4 0 0.02p
+csel5 sel5 0 0.39p
+cselb5 sel_b5 0 0.02p
+csel6 sel6 0 0.41p
+cselb6 sel_b6 0 0.02p
+csel7 sel7 0 0.43p
+cselb7 sel_b7 0 0.05p
+csel8 sel8 0 0.45p
+cselb8 sel_b8 0 0.10p
+csel9 sel9 0 0.47p
+cselb9 sel_b9 0 0.15p
+csel10 sel10 0 0.48p
+cselb10 sel_b10 0 0.23p
+csel11 sel11 0 0.44p
+cselb11 sel_b11 0 0.39p
+csel12 sel12 0 0.36p
+cselb12 sel_b12 0 0.55p
+csel13 sel13 0 0.28p
+cselb13 sel_b13 0 0.65p
+csel14 sel14 0 0.20p
+cselb14 sel_b14 0 0.71p
+csel15 sel15 0 0.12p
+cselb15 sel_b15 0 0.75p
 craw0 raw0 0 5f
 craw1 raw1 0 5f
 craw2 raw2 0 5f
@@ -270,11 +270,14 @@ bonf15 onf15_src 0 v={dvdd}*(1-v(gof)*v(decf15))
 ropf15 opf15_src fop15 300
 ronf15 onf15_src fon15 300
 
-* overlap monitors: two select lines at once, or a segment switch while precharging
-bselcount selcount 0 v=(v(sel0) > 0.5*{dvdd}) + (v(sel1) > 0.5*{dvdd}) + (v(sel2) > 0.5*{dvdd}) + (v(sel3) > 0.5*{dvdd}) + (v(sel4) > 0.5*{dvdd}) + (v(sel5) > 0.5*{dvdd}) + (v(sel6) > 0.5*{dvdd}) + (v(sel7) > 0.5*{dvdd}) + (v(sel8) > 0.5*{dvdd}) + (v(sel9) > 0.5*{dvdd}) + (v(sel10) > 0.5*{dvdd}) + (v(sel11) > 0.5*{dvdd}) + (v(sel12) > 0.5*{dvdd}) + (v(sel13) > 0.5*{dvdd}) + (v(sel14) > 0.5*{dvdd}) + (v(sel15) > 0.5*{dvdd})
+* overlap monitors: two select lines at once, or a segment switch while precharging. A native
+* segment nfet conducts (under 10 kOhm) from a gate of about 0.42 V and a pfet from about
+* 1.15 V down at ff and 85 C, so sel counts as on from 0.2 dvdd and sel_b and pre_b from
+* 0.7 dvdd. The precharge nfet is lvt and needs about 1.1 V, so pre keeps half of dvdd.
+bselcount selcount 0 v=(v(sel0) > 0.2*{dvdd}) + (v(sel1) > 0.2*{dvdd}) + (v(sel2) > 0.2*{dvdd}) + (v(sel3) > 0.2*{dvdd}) + (v(sel4) > 0.2*{dvdd}) + (v(sel5) > 0.2*{dvdd}) + (v(sel6) > 0.2*{dvdd}) + (v(sel7) > 0.2*{dvdd}) + (v(sel8) > 0.2*{dvdd}) + (v(sel9) > 0.2*{dvdd}) + (v(sel10) > 0.2*{dvdd}) + (v(sel11) > 0.2*{dvdd}) + (v(sel12) > 0.2*{dvdd}) + (v(sel13) > 0.2*{dvdd}) + (v(sel14) > 0.2*{dvdd}) + (v(sel15) > 0.2*{dvdd})
 bovl ovl 0 v=(v(selcount) > 1.5)
-bselbcount selbcount 0 v=(v(sel_b0) < 0.5*{dvdd}) + (v(sel_b1) < 0.5*{dvdd}) + (v(sel_b2) < 0.5*{dvdd}) + (v(sel_b3) < 0.5*{dvdd}) + (v(sel_b4) < 0.5*{dvdd}) + (v(sel_b5) < 0.5*{dvdd}) + (v(sel_b6) < 0.5*{dvdd}) + (v(sel_b7) < 0.5*{dvdd}) + (v(sel_b8) < 0.5*{dvdd}) + (v(sel_b9) < 0.5*{dvdd}) + (v(sel_b10) < 0.5*{dvdd}) + (v(sel_b11) < 0.5*{dvdd}) + (v(sel_b12) < 0.5*{dvdd}) + (v(sel_b13) < 0.5*{dvdd}) + (v(sel_b14) < 0.5*{dvdd}) + (v(sel_b15) < 0.5*{dvdd})
-bbbm bbm 0 v=((v(selcount) + v(selbcount)) > 0.5)*(((v(pre) > 0.5*{dvdd}) + (v(pre_b) < 0.5*{dvdd})) > 0.5)
+bselbcount selbcount 0 v=(v(sel_b0) < 0.7*{dvdd}) + (v(sel_b1) < 0.7*{dvdd}) + (v(sel_b2) < 0.7*{dvdd}) + (v(sel_b3) < 0.7*{dvdd}) + (v(sel_b4) < 0.7*{dvdd}) + (v(sel_b5) < 0.7*{dvdd}) + (v(sel_b6) < 0.7*{dvdd}) + (v(sel_b7) < 0.7*{dvdd}) + (v(sel_b8) < 0.7*{dvdd}) + (v(sel_b9) < 0.7*{dvdd}) + (v(sel_b10) < 0.7*{dvdd}) + (v(sel_b11) < 0.7*{dvdd}) + (v(sel_b12) < 0.7*{dvdd}) + (v(sel_b13) < 0.7*{dvdd}) + (v(sel_b14) < 0.7*{dvdd}) + (v(sel_b15) < 0.7*{dvdd})
+bbbm bbm 0 v=((v(selcount) + v(selbcount)) > 0.5)*(((v(pre) > 0.5*{dvdd}) + (v(pre_b) < 0.7*{dvdd})) > 0.5)
 
 .tran 10n {6.5*tclk} 0 50n
 
@@ -305,56 +308,58 @@ let trise2 = 2.9*period
 meas tran pre_rise_delay trig v(clk) val=$&halfv rise=1 td=$&trise2 targ v(pre) val=$&halfv rise=1 td=$&trise2
 
 * break-before-make margins
+let nlow = 0.2*v(dvdd)[0]
+let phigh = 0.7*v(dvdd)[0]
 let bbm_margin = 1
 let tdm = 1.45*period
 let tdb = 1.95*period
 meas tran pre_off1 when v(pre)=$&halfv fall=1 td=$&tdm
-meas tran pre_off2 when v(pre_b)=$&halfv rise=1 td=$&tdm
-meas tran seg_on1 when v(sel15)=$&halfv rise=1 td=$&tdm
-meas tran seg_on2 when v(sel_b15)=$&halfv fall=1 td=$&tdm
+meas tran pre_off2 when v(pre_b)=$&phigh rise=1 td=$&tdm
+meas tran seg_on1 when v(sel15)=$&nlow rise=1 td=$&tdm
+meas tran seg_on2 when v(sel_b15)=$&phigh fall=1 td=$&tdm
 let bbm_margin = min(bbm_margin, min(seg_on1, seg_on2) - max(pre_off1, pre_off2))
-meas tran seg_off1 when v(sel15)=$&halfv fall=1 td=$&tdb
-meas tran seg_off2 when v(sel_b15)=$&halfv rise=1 td=$&tdb
+meas tran seg_off1 when v(sel15)=$&nlow fall=1 td=$&tdb
+meas tran seg_off2 when v(sel_b15)=$&phigh rise=1 td=$&tdb
 meas tran pre_on1 when v(pre)=$&halfv rise=1 td=$&tdb
-meas tran pre_on2 when v(pre_b)=$&halfv fall=1 td=$&tdb
+meas tran pre_on2 when v(pre_b)=$&phigh fall=1 td=$&tdb
 let bbm_margin = min(bbm_margin, min(pre_on1, pre_on2) - max(seg_off1, seg_off2))
 let tdm = 2.45*period
 let tdb = 2.95*period
 meas tran pre_off1 when v(pre)=$&halfv fall=1 td=$&tdm
-meas tran pre_off2 when v(pre_b)=$&halfv rise=1 td=$&tdm
-meas tran seg_on1 when v(sel9)=$&halfv rise=1 td=$&tdm
-meas tran seg_on2 when v(sel_b9)=$&halfv fall=1 td=$&tdm
+meas tran pre_off2 when v(pre_b)=$&phigh rise=1 td=$&tdm
+meas tran seg_on1 when v(sel9)=$&nlow rise=1 td=$&tdm
+meas tran seg_on2 when v(sel_b9)=$&phigh fall=1 td=$&tdm
 let bbm_margin = min(bbm_margin, min(seg_on1, seg_on2) - max(pre_off1, pre_off2))
-meas tran seg_off1 when v(sel9)=$&halfv fall=1 td=$&tdb
-meas tran seg_off2 when v(sel_b9)=$&halfv rise=1 td=$&tdb
+meas tran seg_off1 when v(sel9)=$&nlow fall=1 td=$&tdb
+meas tran seg_off2 when v(sel_b9)=$&phigh rise=1 td=$&tdb
 meas tran pre_on1 when v(pre)=$&halfv rise=1 td=$&tdb
-meas tran pre_on2 when v(pre_b)=$&halfv fall=1 td=$&tdb
+meas tran pre_on2 when v(pre_b)=$&phigh fall=1 td=$&tdb
 let bbm_margin = min(bbm_margin, min(pre_on1, pre_on2) - max(seg_off1, seg_off2))
 let tdm = 3.45*period
 let tdb = 3.95*period
 meas tran pre_off1 when v(pre)=$&halfv fall=1 td=$&tdm
-meas tran pre_off2 when v(pre_b)=$&halfv rise=1 td=$&tdm
-meas tran seg_on1 when v(sel5)=$&halfv rise=1 td=$&tdm
-meas tran seg_on2 when v(sel_b5)=$&halfv fall=1 td=$&tdm
+meas tran pre_off2 when v(pre_b)=$&phigh rise=1 td=$&tdm
+meas tran seg_on1 when v(sel5)=$&nlow rise=1 td=$&tdm
+meas tran seg_on2 when v(sel_b5)=$&phigh fall=1 td=$&tdm
 let bbm_margin = min(bbm_margin, min(seg_on1, seg_on2) - max(pre_off1, pre_off2))
 let tdm = 4.45*period
 let tdb = 4.95*period
-meas tran seg_off1 when v(sel8)=$&halfv fall=1 td=$&tdb
-meas tran seg_off2 when v(sel_b8)=$&halfv rise=1 td=$&tdb
+meas tran seg_off1 when v(sel8)=$&nlow fall=1 td=$&tdb
+meas tran seg_off2 when v(sel_b8)=$&phigh rise=1 td=$&tdb
 meas tran pre_on1 when v(pre)=$&halfv rise=1 td=$&tdb
-meas tran pre_on2 when v(pre_b)=$&halfv fall=1 td=$&tdb
+meas tran pre_on2 when v(pre_b)=$&phigh fall=1 td=$&tdb
 let bbm_margin = min(bbm_margin, min(pre_on1, pre_on2) - max(seg_off1, seg_off2))
 let tdm = 5.45*period
 let tdb = 5.95*period
 meas tran pre_off1 when v(pre)=$&halfv fall=1 td=$&tdm
-meas tran pre_off2 when v(pre_b)=$&halfv rise=1 td=$&tdm
-meas tran seg_on1 when v(sel12)=$&halfv rise=1 td=$&tdm
-meas tran seg_on2 when v(sel_b12)=$&halfv fall=1 td=$&tdm
+meas tran pre_off2 when v(pre_b)=$&phigh rise=1 td=$&tdm
+meas tran seg_on1 when v(sel12)=$&nlow rise=1 td=$&tdm
+meas tran seg_on2 when v(sel_b12)=$&phigh fall=1 td=$&tdm
 let bbm_margin = min(bbm_margin, min(seg_on1, seg_on2) - max(pre_off1, pre_off2))
-meas tran seg_off1 when v(sel12)=$&halfv fall=1 td=$&tdb
-meas tran seg_off2 when v(sel_b12)=$&halfv rise=1 td=$&tdb
+meas tran seg_off1 when v(sel12)=$&nlow fall=1 td=$&tdb
+meas tran seg_off2 when v(sel_b12)=$&phigh rise=1 td=$&tdb
 meas tran pre_on1 when v(pre)=$&halfv rise=1 td=$&tdb
-meas tran pre_on2 when v(pre_b)=$&halfv fall=1 td=$&tdb
+meas tran pre_on2 when v(pre_b)=$&phigh fall=1 td=$&tdb
 let bbm_margin = min(bbm_margin, min(pre_on1, pre_on2) - max(seg_off1, seg_off2))
 
 * encoder settling: every code bit toggles in conversion 1

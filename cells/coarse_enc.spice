@@ -96,40 +96,41 @@ xhigh2 sel_go code3 code_n2 dvss dvss dvdd dvdd high_n2 sky130_fd_sc_hd__nand3_1
 xhigh3 sel_go code3 code2 dvss dvss dvdd dvdd high_n3 sky130_fd_sc_hd__nand3_1
 
 * select drivers
-* sel_b follows sel, so a released sel_b line also means its sel line is low.
-* Each inverter is sized for the pfet gates of its segment switches.
-xsel0drv low_n0 high_n0 dvss dvss dvdd dvdd sel0 sky130_fd_sc_hd__nor2_1 $ 0.30 pF of nfet gate
-xselb0drv sel0 dvss dvss dvdd dvdd sel_b0 sky130_fd_sc_hd__inv_1 $ 0.08 pF of pfet gate
-xsel1drv low_n1 high_n0 dvss dvss dvdd dvdd sel1 sky130_fd_sc_hd__nor2_1 $ 0.43 pF of nfet gate
-xselb1drv sel1 dvss dvss dvdd dvdd sel_b1 sky130_fd_sc_hd__inv_2 $ 0.36 pF of pfet gate
-xsel2drv low_n2 high_n0 dvss dvss dvdd dvdd sel2 sky130_fd_sc_hd__nor2_1 $ 0.57 pF of nfet gate
-xselb2drv sel2 dvss dvss dvdd dvdd sel_b2 sky130_fd_sc_hd__inv_2 $ 1.09 pF of pfet gate
-xsel3drv low_n3 high_n0 dvss dvss dvdd dvdd sel3 sky130_fd_sc_hd__nor2_1 $ 0.91 pF of nfet gate
-xselb3drv sel3 dvss dvss dvdd dvdd sel_b3 sky130_fd_sc_hd__inv_4 $ 2.03 pF of pfet gate
-xsel4drv low_n0 high_n1 dvss dvss dvdd dvdd sel4 sky130_fd_sc_hd__nor2_1 $ 1.14 pF of nfet gate
-xselb4drv sel4 dvss dvss dvdd dvdd sel_b4 sky130_fd_sc_hd__inv_4 $ 2.40 pF of pfet gate
-xsel5drv low_n1 high_n1 dvss dvss dvdd dvdd sel5 sky130_fd_sc_hd__nor2_1 $ 1.00 pF of nfet gate
-xselb5drv sel5 dvss dvss dvdd dvdd sel_b5 sky130_fd_sc_hd__inv_4 $ 2.08 pF of pfet gate
-xsel6drv low_n2 high_n1 dvss dvss dvdd dvdd sel6 sky130_fd_sc_hd__nor2_1 $ 0.85 pF of nfet gate
-xselb6drv sel6 dvss dvss dvdd dvdd sel_b6 sky130_fd_sc_hd__inv_4 $ 1.77 pF of pfet gate
-xsel7drv low_n3 high_n1 dvss dvss dvdd dvdd sel7 sky130_fd_sc_hd__nor2_1 $ 0.76 pF of nfet gate
-xselb7drv sel7 dvss dvss dvdd dvdd sel_b7 sky130_fd_sc_hd__inv_4 $ 1.56 pF of pfet gate
-xsel8drv low_n0 high_n2 dvss dvss dvdd dvdd sel8 sky130_fd_sc_hd__nor2_1 $ 0.37 pF of nfet gate
-xselb8drv sel8 dvss dvss dvdd dvdd sel_b8 sky130_fd_sc_hd__inv_4 $ 1.43 pF of pfet gate
-xsel9drv low_n1 high_n2 dvss dvss dvdd dvdd sel9 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb9drv sel9 dvss dvss dvdd dvdd sel_b9 sky130_fd_sc_hd__inv_4 $ 1.38 pF of pfet gate
-xsel10drv low_n2 high_n2 dvss dvss dvdd dvdd sel10 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb10drv sel10 dvss dvss dvdd dvdd sel_b10 sky130_fd_sc_hd__inv_4 $ 1.30 pF of pfet gate
-xsel11drv low_n3 high_n2 dvss dvss dvdd dvdd sel11 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb11drv sel11 dvss dvss dvdd dvdd sel_b11 sky130_fd_sc_hd__inv_4 $ 1.22 pF of pfet gate
-xsel12drv low_n0 high_n3 dvss dvss dvdd dvdd sel12 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb12drv sel12 dvss dvss dvdd dvdd sel_b12 sky130_fd_sc_hd__inv_2 $ 0.92 pF of pfet gate
-xsel13drv low_n1 high_n3 dvss dvss dvdd dvdd sel13 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb13drv sel13 dvss dvss dvdd dvdd sel_b13 sky130_fd_sc_hd__inv_2 $ 0.60 pF of pfet gate
-xsel14drv low_n2 high_n3 dvss dvss dvdd dvdd sel14 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb14drv sel14 dvss dvss dvdd dvdd sel_b14 sky130_fd_sc_hd__inv_2 $ 0.55 pF of pfet gate
-xsel15drv low_n3 high_n3 dvss dvss dvdd dvdd sel15 sky130_fd_sc_hd__nor2_1 $ 0.02 pF of nfet gate
-xselb15drv sel15 dvss dvss dvdd dvdd sel_b15 sky130_fd_sc_hd__inv_2 $ 0.52 pF of pfet gate
+* Each driver is sized for the gates of its segment switches. sel_b follows sel, but a
+* native segment nfet conducts until sel is near 0.4 V, below the inverter's trip point, so
+* the idle delay below also covers the rest of sel's fall.
+xsel0drv low_n0 high_n0 dvss dvss dvdd dvdd sel0 sky130_fd_sc_hd__nor2_2 $ 0.32 pF of native nfet gate
+xselb0drv sel0 dvss dvss dvdd dvdd sel_b0 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel1drv low_n1 high_n0 dvss dvss dvdd dvdd sel1 sky130_fd_sc_hd__nor2_2 $ 0.33 pF of native nfet gate
+xselb1drv sel1 dvss dvss dvdd dvdd sel_b1 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel2drv low_n2 high_n0 dvss dvss dvdd dvdd sel2 sky130_fd_sc_hd__nor2_2 $ 0.34 pF of native nfet gate
+xselb2drv sel2 dvss dvss dvdd dvdd sel_b2 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel3drv low_n3 high_n0 dvss dvss dvdd dvdd sel3 sky130_fd_sc_hd__nor2_2 $ 0.35 pF of native nfet gate
+xselb3drv sel3 dvss dvss dvdd dvdd sel_b3 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel4drv low_n0 high_n1 dvss dvss dvdd dvdd sel4 sky130_fd_sc_hd__nor2_2 $ 0.37 pF of native nfet gate
+xselb4drv sel4 dvss dvss dvdd dvdd sel_b4 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel5drv low_n1 high_n1 dvss dvss dvdd dvdd sel5 sky130_fd_sc_hd__nor2_2 $ 0.39 pF of native nfet gate
+xselb5drv sel5 dvss dvss dvdd dvdd sel_b5 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel6drv low_n2 high_n1 dvss dvss dvdd dvdd sel6 sky130_fd_sc_hd__nor2_2 $ 0.41 pF of native nfet gate
+xselb6drv sel6 dvss dvss dvdd dvdd sel_b6 sky130_fd_sc_hd__inv_1 $ 0.02 pF of pfet gate
+xsel7drv low_n3 high_n1 dvss dvss dvdd dvdd sel7 sky130_fd_sc_hd__nor2_2 $ 0.43 pF of native nfet gate
+xselb7drv sel7 dvss dvss dvdd dvdd sel_b7 sky130_fd_sc_hd__inv_1 $ 0.05 pF of pfet gate
+xsel8drv low_n0 high_n2 dvss dvss dvdd dvdd sel8 sky130_fd_sc_hd__nor2_2 $ 0.45 pF of native nfet gate
+xselb8drv sel8 dvss dvss dvdd dvdd sel_b8 sky130_fd_sc_hd__inv_2 $ 0.10 pF of pfet gate
+xsel9drv low_n1 high_n2 dvss dvss dvdd dvdd sel9 sky130_fd_sc_hd__nor2_2 $ 0.47 pF of native nfet gate
+xselb9drv sel9 dvss dvss dvdd dvdd sel_b9 sky130_fd_sc_hd__inv_2 $ 0.15 pF of pfet gate
+xsel10drv low_n2 high_n2 dvss dvss dvdd dvdd sel10 sky130_fd_sc_hd__nor2_2 $ 0.48 pF of native nfet gate
+xselb10drv sel10 dvss dvss dvdd dvdd sel_b10 sky130_fd_sc_hd__inv_2 $ 0.23 pF of pfet gate
+xsel11drv low_n3 high_n2 dvss dvss dvdd dvdd sel11 sky130_fd_sc_hd__nor2_2 $ 0.44 pF of native nfet gate
+xselb11drv sel11 dvss dvss dvdd dvdd sel_b11 sky130_fd_sc_hd__inv_4 $ 0.39 pF of pfet gate
+xsel12drv low_n0 high_n3 dvss dvss dvdd dvdd sel12 sky130_fd_sc_hd__nor2_2 $ 0.36 pF of native nfet gate
+xselb12drv sel12 dvss dvss dvdd dvdd sel_b12 sky130_fd_sc_hd__inv_4 $ 0.55 pF of pfet gate
+xsel13drv low_n1 high_n3 dvss dvss dvdd dvdd sel13 sky130_fd_sc_hd__nor2_2 $ 0.28 pF of native nfet gate
+xselb13drv sel13 dvss dvss dvdd dvdd sel_b13 sky130_fd_sc_hd__inv_4 $ 0.65 pF of pfet gate
+xsel14drv low_n2 high_n3 dvss dvss dvdd dvdd sel14 sky130_fd_sc_hd__nor2_2 $ 0.20 pF of native nfet gate
+xselb14drv sel14 dvss dvss dvdd dvdd sel_b14 sky130_fd_sc_hd__inv_4 $ 0.71 pF of pfet gate
+xsel15drv low_n3 high_n3 dvss dvss dvdd dvdd sel15 sky130_fd_sc_hd__nor2_1 $ 0.12 pF of native nfet gate
+xselb15drv sel15 dvss dvss dvdd dvdd sel_b15 sky130_fd_sc_hd__inv_4 $ 0.75 pF of pfet gate
 
 * calibration retimed on the falling edge of sel_en
 xselinv sel_en dvss dvss dvdd dvdd sel_en_n sky130_fd_sc_hd__inv_1
@@ -150,7 +151,7 @@ xidledelay sel_idle_now dvss dvss dvdd dvdd sel_idle sky130_fd_sc_hd__dlygate4sd
 * pre waits for sel_idle, not just trk, because the wide pfet gates on sel_b take
 * several nanoseconds to release after sel_en falls.
 xpregate trk cal_int_b sel_idle dvss dvss dvdd dvdd pre_n sky130_fd_sc_hd__nand3_1
-xprebdrv pre_n dvss dvss dvdd dvdd pre_b sky130_fd_sc_hd__buf_4 $ 0.63 pF of precharge pfet gate
+xprebdrv pre_n dvss dvss dvdd dvdd pre_b sky130_fd_sc_hd__buf_2 $ 0.08 pF of precharge pfet gate
 xpredrv pre_n dvss dvss dvdd dvdd pre sky130_fd_sc_hd__inv_1 $ 36 fF of precharge nfet gate
 
 .ends

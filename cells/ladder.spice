@@ -53,25 +53,40 @@ xrf15 f15 f16 avss sky130_fd_pr__res_high_po w=0.35 l=50.5
 * carries the current up to 1.3 V. With no threshold to speak of it conducts about five times
 * better than an lvt pfet near 1.0 V, where the gate drive of every 1.8 V device runs out, and
 * with its gate at 0 and both sides at 0.74 V or more it is off by 0.7 V, so the string ends
-* leak almost nothing while they sit on vin. From 1.15 V up a regular-Vt pfet joins it and
-* takes over near vrefh. L = 0.18 cuts that pfet's off-leakage about a hundredfold against
-* L = 0.15 for a third more resistance, so it stays off with its gate only 0.15 V above a
-* string end at dvdd = 1.71 V.
+* leak almost nothing while they sit on vin. From 1.15 V up a wider regular-Vt pfet joins it
+* and takes over near vrefh; below, the pfet is one finger. L = 0.18 cuts the pfet's
+* off-leakage about a hundredfold against L = 0.15 for a third more resistance, so it stays
+* off with its gate only 0.15 V above a string end at dvdd = 1.71 V.
 xnb0 f0 sel0 vrefl avss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpb0 f0 sel_b0 vrefl vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt0 f16 sel0 t1 avss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpt0 f16 sel_b0 t1 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb1 f0 sel1 t1 avss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpb1 f0 sel_b1 t1 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt1 f16 sel1 t2 avss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xpt1 f16 sel_b1 t2 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb2 f0 sel2 t2 avss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xpb2 f0 sel_b2 t2 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt2 f16 sel2 t3 avss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xpt2 f16 sel_b2 t3 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb3 f0 sel3 t3 avss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xpb3 f0 sel_b3 t3 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt3 f16 sel3 t4 avss sky130_fd_pr__nfet_03v3_nvt w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+xpt3 f16 sel_b3 t4 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb4 f0 sel4 t4 avss sky130_fd_pr__nfet_03v3_nvt w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+xpb4 f0 sel_b4 t4 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt4 f16 sel4 t5 avss sky130_fd_pr__nfet_03v3_nvt w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xpt4 f16 sel_b4 t5 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb5 f0 sel5 t5 avss sky130_fd_pr__nfet_03v3_nvt w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xpb5 f0 sel_b5 t5 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt5 f16 sel5 t6 avss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xpt5 f16 sel_b5 t6 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb6 f0 sel6 t6 avss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xpb6 f0 sel_b6 t6 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt6 f16 sel6 t7 avss sky130_fd_pr__nfet_03v3_nvt w=105 l=0.5 nf=21 ad=15.95 as=15.95 pd=116.4 ps=116.4
+xpt6 f16 sel_b6 t7 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb7 f0 sel7 t7 avss sky130_fd_pr__nfet_03v3_nvt w=105 l=0.5 nf=21 ad=15.95 as=15.95 pd=116.4 ps=116.4
+xpb7 f0 sel_b7 t7 vrefh sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnt7 f16 sel7 t8 avss sky130_fd_pr__nfet_03v3_nvt w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
 xpt7 f16 sel_b7 t8 vrefh sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xnb8 f0 sel8 t8 avss sky130_fd_pr__nfet_03v3_nvt w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
@@ -108,12 +123,12 @@ xnt15 f16 sel15 vrefh avss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=4 ad=2.9 as
 xpt15 f16 sel_b15 vrefh vrefh sky130_fd_pr__pfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=201 ps=211.6
 
 * precharge
-* Only has to bring the string ends to vin within the track phase. The same pair of devices as the
-* segment switches, so the charge the precharge releases and the charge a segment switch takes
-* when it closes both follow the input level.
-xnpb f0 pre vin avss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Only has to bring the string ends to vin within the track phase. The nfet is lvt, not native:
+* with its gate at 0 a native nfet conducts once the input falls below about 0.6 V, and the
+* input may move anywhere while the string converts.
+xnpb f0 pre vin avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xppb f0 pre_b vin vrefh sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xnpt f16 pre vin avss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xnpt f16 pre vin avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xppt f16 pre_b vin vrefh sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 .ends ladder

@@ -7,8 +7,8 @@ and 1.55 V, so 1 LSB is 3.125 mV) from outside.
 
 A CMOS transmission-gate track-and-hold samples the input onto a 10 pF MIM capacitor at the
 falling clock edge. Fifteen coarse comparators on a res_high_po ladder of 16 segments pick
-the segment, a floating 16-unit fine string is switched across it, and fifteen fine
-comparators resolve the lower four bits at the rising edge. Every comparator is an
+the segment, a floating 16-unit fine string is switched across it (native nfets, joined by
+pfets near vrefh), and fifteen fine comparators resolve the lower four bits at the rising edge. Every comparator is an
 nfet_01v8_lvt preamplifier with a signed 5-bit current trim in its load and a StrongARM
 latch. After reset a SystemVerilog sequencer ties each comparator's inputs to its own
 reference and searches all thirty trim words at once.
@@ -21,7 +21,7 @@ reference and searches all thirty trim words at once.
  clk --> clkgen -- phases to th, comparators, encoders, outreg                   v                     |
                                                                               outreg --> d[7:0]        |
  vrefh -+- t16 +                                                                                        |
-        |      ladder: 16 coarse segments -- 32 TG --> floating fine string f0..f16 <------------------+
+        |      ladder: 16 coarse segments -- 32 sw --> floating fine string f0..f16 <------------------+
  vrefl -+- t0  +                vin --precharge while tracking--> both ends of the fine string
  ibias --> bias --> tails and trim units of all 30 comparators
  raw[29:0] --> cal_seq (SystemVerilog) --> cal, trim[149:0], done
@@ -106,7 +106,7 @@ it no longer fits 60 minutes on 8 cores; both are listed in signoff/pending (adc
 | flow/ | cal_seq through the kit's stock OpenROAD flow (config.mk, constraint.sdc, run.py) |
 | layout/ | the comparator and bias diode drawn with klayout.db (`make layout` writes build/gds/) |
 | tools/ | generators: tools/make_core.py writes cells/adc_core.spice, tools/plot_layout.py the layout picture and tools/plot_datasheet.py the datasheet's plots in doc/ |
-| signoff/ | sign-off configurations (adc.toml for the converter, comp.toml for the drawn comparator), the locked limits and the open items (signoff/pending) |
+| signoff/ | sign-off configurations (adc.toml for the converter, comp.toml for the drawn comparator, frontend.toml for the T/H and ladder at the crossed corners where they once failed), the locked limits and the open items (signoff/pending) |
 | doc/ | datasheet, model, design review, design failures and their fixes |
 | tests/ | pytest tests of the measurement and model code, and planted faults in tests/faults/ |
 
@@ -128,7 +128,10 @@ make sim      # the whole converter at typical, with its codes and figures
 make check    # the tests and the whole sign-off, as CI runs them
 ```
 
-`make sim CORNER=ss_cold` runs another corner. `make model`, `make seq` and `make flow` run
+`make sim CORNER=ss_cold` runs another corner, and `make sim CORNER=ff_lowv_hot
+ADC_CONFIG=benches/adc_crossings.toml SAMPLES=2` a crossed one. `make spread` converts 32
+levels off the code centres and one 10 mV beyond each reference (tests/cases/spread_levels.txt)
+and checks each code against floor((v - vrefl) / LSB), clamped to 0 and 255. `make model`, `make seq` and `make flow` run
 the model bench at the three corners, the sequencer's testbenches and its OpenROAD flow. `make
 fast`, `make rearm`, `make setting-check` and `make -k crossings` run the 2 MS/s pass, the
 reset during calibration, the check of the simulator setting and the block benches at crossed
