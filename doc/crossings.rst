@@ -40,6 +40,14 @@ the four crossings at ``klu trtol=2 xtrtol=2``, and ``signoff sim signoff/adc.to
 uses {vdd}, so benches/crossings.toml carries one row, ``logic_codes``, with the reason that
 the logic runs from dvdd, which every corner sets equal to its vdd.
 
+After the ladder's switches were changed, the ladder, track-and-hold and logic benches were
+run again on 2026-12-24 on commit 0c40203: ``make crossings-blocks`` at the four crossings,
+with the drawn comparator and bias diode that benches/crossings.toml names, and a scratch
+configuration of all seven corners with the schematic comparator, as signoff/adc.toml and
+signoff/frontend.toml simulate it. ``signoff sim signoff/adc.toml ladder th --corner
+tt,ss_cold,ff_hot`` on that commit gave the same figures at the locked corners. The whole converter ran at ff_lowv_hot through
+benches/adc_crossings.toml (below).
+
 cells/comparator.spice had its degeneration and load resistors split into equal series
 segments during the first run. The split draws mismatch per segment, so a seed gives another
 sample than before it.
@@ -75,7 +83,43 @@ present setting and fire path the 40 samples of this run took 2.7 minutes on eig
 Ladder
 ------
 
-.. csv-table:: klu trtol=2 xtrtol=2
+The ladder's segment switches were changed after the runs below found them failing at two
+crossings (doc/failures/ladder.rst). They are now native nfets with regular-Vt pfets, and
+the ladder bench reads the current the string ends draw from vin (leak_ua, 10 mV beyond each
+reference, the larger end) as well. Figures of commit 0c40203 with the schematic comparator on
+the taps, at ``trtol=2 xtrtol=2`` (``signoff sim`` on a scratch configuration of the seven
+corners, working tree identical to that commit in cells/ and benches/, 2026-12-24):
+
+.. csv-table:: native-nfet switches, schematic comparator
+   :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
+
+   "rs_ohm", "", "3984", "4459", "3553", "3917", "4173", "3340", "4767"
+   "ron_max_ohm", "", "27.6", "28.8", "30.8", "28.8", "33.5", "28.8", "30.7"
+   "switch_ratio_pct", "at most 1", "0.692", "0.647", "0.866", "0.736", "0.803", "0.863", "0.645"
+   "settle_200ns_mv", "", "6.73", "8.53", "4.62", "5.42", "7.69", "2.85", "13.24"
+   "settle_440ns_mv", "0.31 (budget)", "0.094", "0.206", "0.032", "0.071", "0.123", "0.016", "**0.376**"
+   "coarse_kick_mv", "at most 1", "0.024", "0.007", "0.209", "0.007", "0.257", "0.009", "0.287"
+   "leak_ua", "at most 0.3", "0.001", "0.003", "0.043", "0.001", "0.043", "0.002", "0.044"
+
+The switches now meet 1 % of R_S at every corner, the coarse kick is under 0.3 mV, and the
+string ends draw at most 0.044 uA, at the bottom end. At the top end, with vin 10 mV above
+vrefh, the first cut of the change (commit e79b93f) drew 0.009 uA at ff_lowv_hot, where the
+lvt switches drew 10.1 uA in the same window. The fine taps settle within the 0.31 mV budget at
+440 ns except at ff_hot_rc_high. At 200 ns, the 2 MS/s window, they are worse than before at
+most corners, because the smaller precharge pair no longer returns the charge a closing segment
+switch takes.
+
+``make crossings-blocks`` on commit 0c40203 runs the crossings with the drawn comparator and
+bias diode of benches/crossings.toml on the taps. There the fine taps settle more slowly,
+0.44, 0.76, 0.14 and 1.74 mV at 440 ns at ss_lowv_cold, ff_lowv_hot, ss_cold_rc_low and
+ff_hot_rc_high, against 0.07, 0.12, 0.02 and 0.38 mV with the schematic comparator. The other
+figures agree within 0.02 % and 0.1 mV (leak_ua 0.0075, 0.040, 0.0039 and 0.042 uA). The
+converter still simulates the comparator's schematic (comparator_in_adc), so this is listed
+with ladder_settling.
+
+Before the change, at commit 2f2457a with lvt pfet switches:
+
+.. csv-table:: lvt pfet switches, klu trtol=2 xtrtol=2
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
 
    "rs_ohm", "", "4008", "4456", "3539", "3917", "4155", "3341", "4708"
@@ -83,66 +127,110 @@ Ladder
    "switch_ratio_pct", "at most 1", "0.859", "0.950", "0.827", "**1.082**", "0.803", "**1.270**", "0.621"
    "settle_200ns_mv", "", "3.41", "5.11", "4.63", "4.13", "10.41", "3.09", "7.78"
    "settle_440ns_mv", "0.31 (budget)", "0.46", "0.82", "0.35", "0.52", "1.26", "0.27", "1.16"
-   "settle_top_440ns_mv", "", "0.46", "0.82", "0.22", "0.52", "0.37", "0.27", "0.63"
    "coarse_kick_mv", "", "0.16", "0.04", "14.6", "0.05", "**164.3**", "0.07", "14.9"
 
-The ladder fails ladder_switch at both ss crossings. The switch resistance at ss and -20 C is
-42.4 Ohm whatever the passives, and only the high res of ss_cold makes the segment large enough
-(4456 Ohm) to keep it under 1 %. With typical res it is 1.08 % and with low res 1.27 %.
-
-The coarse taps are kicked by 164 mV at ff_lowv_hot, against 15 mV at ff_hot and 0.2 mV at tt.
-That is about 50 LSB at the coarse decision, so the coarse decision cannot be trusted at fast,
-hot and 1.71 V. The fine taps are also slowest there (10.4 mV at 200 ns and 1.26 mV at 440 ns).
-settle_440ns_mv meets its 0.31 mV budget only at ss_cold_rc_low.
+The lvt ladder failed ladder_switch at both ss crossings, and at ff_lowv_hot its coarse taps
+were kicked by 164 mV, about 50 LSB at the coarse decision.
 
 Track and hold
 --------------
 
-.. csv-table:: klu trtol=2 xtrtol=2
-   :header: "Figure", "tt", "ss_cold", "ff_hot", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
+The T/H bench now carries its real loads: the ladder's precharge path on vin, the ladder
+selecting the held level's segment during the hold, and the thirty comparators on vhold. It
+prints track_err_mv, the largest |vhold - input| 2 ns before the hold for inputs from 0.74 to
+1.56 V. The pedestal is read 8 ns into the hold, before a segment connects. Commit 0c40203,
+schematic comparator at the locked corners and ff_lowv_hot (scratch configuration), drawn
+comparator at the other crossings (``make crossings-blocks``):
 
-   "pedestal_fixed_mv", "0.110", "0.059", "0.215", "0.065", "0.143", "0.073", "0.174"
-   "pedestal_dep_mv", "0.225", "0.212", "0.150", "0.235", "0.191", "0.262", "0.121"
-   "settle_err_mv", "0.007", "0.225", "0.001", "0.085", "0.007", "0.027", "0.020"
-   "ron_ohm", "948", "1147", "636", "1150", "880", "1151", "636"
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
 
-The track and hold has no locked row. Its input-dependent pedestal is largest at
-ss_cold_rc_low (0.26 mV) and its settling error at ss_cold (0.23 mV).
+   "track_err_mv", "at most 0.3", "0.003", "0.005", "0.044", "0.016", "0.044", "0.008", "0.042"
+   "pedestal_fixed_mv", "1.0 (plan)", "0.122", "0.097", "0.199", "0.103", "0.148", "0.114", "0.143"
+   "pedestal_dep_mv", "0.3 (plan)", "0.178", "0.162", "0.155", "0.170", "0.120", "0.199", "0.077"
+   "settle_err_mv", "0.31 (plan)", "0.017", "**0.388**", "0.034", "0.285", "0.048", "0.111", "0.161"
+   "ron_ohm", "", "949", "1149", "636", "1151", "878", "1154", "636"
+
+With the lvt ladder the same bench read track_err_mv 10.06 mV and settle_err_mv 8.3 mV at
+ff_lowv_hot (scratch configuration, the ladder of commit 7f5a825). settle_err_mv, 200 ns
+after a full-scale step, now includes recharging the string ends through the precharge path,
+and misses the plan's 0.31 mV at ss_cold. At 1 MS/s the track phase is 500 ns, and the
+tracking error at its end is what the converter sees.
 
 Logic
 -----
 
-The logic bench holds no resistor or capacitor from the kit, so the passives do not reach it.
-ss_lowv_cold and ss_cold_rc_low gave exactly the figures of ss_cold, and ff_hot_rc_high exactly
-those of ff_hot, so only ff_lowv_hot is a new point. Times are in ns and power in uW, from the
-first run. The second run, without bypass, again gave no code error at any crossing.
+The logic bench estimates the ladder's gate loads from its gate areas. With the native
+switches the select lines carry 0.12 to 0.48 pF of thick-oxide gate and the pfet lines 0.02 to
+0.75 pF, so coarse_enc's drivers were resized. A native switch conducts until its gate is near
+0.4 V, so break-before-make is now judged with sel counted as on from 0.2 dvdd and sel_b and
+pre_b from 0.7 dvdd (doc/design_review.rst). Commit 0c40203, times in ns and power in uW:
 
 .. csv-table::
    :header: "Figure", "tt", "ss_cold, ss_lowv_cold, ss_cold_rc_low", "ff_hot, ff_hot_rc_high", "ff_lowv_hot"
 
-   "fire_c_delay_ns", "4.80", "5.44", "3.97", "4.75"
-   "sel_en_delay_ns", "4.71", "4.79", "3.71", "4.48"
-   "trk_fall_delay_ns", "0.448", "0.592", "0.396", "0.436"
-   "fire_f_delay_ns", "0.627", "0.881", "0.492", "0.572"
-   "reg_clk_delay_ns", "6.21", "6.78", "4.91", "5.93"
-   "sel_en_fall_delay_ns", "7.51", "8.06", "5.96", "7.21"
-   "trk_rise_delay_ns", "8.68", "9.58", "6.94", "8.36"
-   "fire_c_fall_delay_ns", "8.75", "9.56", "6.94", "8.37"
-   "trk_after_sel_en_ns", "1.17", "1.52", "0.97", "1.15"
-   "sel_setup_ns", "3.42", "3.32", "2.58", "3.33"
-   "reg_setup_ns", "4.38", "4.67", "3.35", "4.16"
-   "sel_b_release_ns", "9.75", "16.64", "10.40", "11.65"
-   "pre_b_on_ns", "3.81", "5.27", "3.14", "3.60"
-   "pre_rise_delay_ns", "11.53", "13.95", "9.50", "11.19"
-   "bbm_margin_ns", "1.33", "1.37", "0.79", "0.98"
-   "code_errors", "0", "0", "0", "0"
+   "fire_c_delay_ns", "4.93", "5.49", "3.95", "4.71"
+   "sel_en_delay_ns", "4.68", "4.76", "3.70", "4.51"
+   "reg_clk_delay_ns", "6.13", "6.81", "4.91", "5.95"
+   "trk_rise_delay_ns", "8.64", "9.58", "6.95", "8.40"
+   "pre_rise_delay_ns", "10.84", "12.64", "8.66", "10.26"
+   "sel_setup_ns", "3.45", "3.35", "2.57", "3.34"
+   "reg_setup_ns", "4.45", "4.67", "3.36", "4.23"
+   "bbm_margin_ns", "0.24", "0.32", "0.12", "0.18"
+   "bbm_ns", "0", "0", "0", "0"
    "overlap_ns", "0", "0", "0", "0"
-   "bbm_ns", "0.217", "0", "0", "0"
-   "logic_power_uw", "8.88", "10.75", "13.19", "9.80"
+   "code_errors", "0", "0", "0", "0"
+   "logic_power_uw", "6.70", "7.23", "7.77", "6.23"
 
-The logic works at every crossing. code_errors is 0 and both setup figures are positive
-everywhere, the least being 2.58 ns (sel_setup_ns at ff_hot and ff_hot_rc_high). bbm_ns is
-non-zero only at tt.
+The locked corners come from the scratch configuration, the crossings from ``make
+crossings-blocks``. With the old drivers and the new loads the margin read -0.53 to -0.66 ns,
+because the wide pfets near vrefh were still on when the precharge started.
+
+Whole converter at ff_lowv_hot
+------------------------------
+
+The locked run (``make sim CORNER=ff_lowv_hot ADC_CONFIG=benches/adc_crossings.toml
+SAMPLES=2``), schematic, at the adc bench's setting, samples 1 and 2. Before the switch change
+this corner read 1.524 V as code 245 instead of 247, with vhold 6.5 mV low.
+
+.. csv-table::
+   :header: "Figure", "Limit (locked rows)", "commit e79b93f", "commit 0c40203"
+
+   "code_err_lsb (32 levels)", "within 1 LSB", "0, 0", "1, 0"
+   "ripple_shift_lsb", "within 1 LSB", "1, 1", "1, 1"
+   "cal_cycles", "at most 64", "21.76, 21.76", "21.76, 21.76"
+   "power_mw", "at most 1.1", "0.347 to 0.350", "0.354 to 0.361"
+   "model_diff_lsb", "within 1 LSB", "0, 0", "1, 0"
+   "vhold_err_mv (held against input, at the fine decision)", "", "0.673 to 0.685", "0.677 to 0.688"
+   "vhold_disturb_mv (hold start to fine decision)", "", "2.45 to 2.62", "2.14 to 2.68"
+   "ripple_vhold_mv", "", "0.43 to 0.44", "0.44 to 0.45"
+   "run_minutes", "", "53.7 to 55.7", "53.7 to 54.9"
+
+At commit 0c40203 sample 1 read 254 for 255 and 126 for 127, and under ripple codes 34, 68, 85,
+102 and 119 read 1 high. Sample 2 read every level exactly, and under ripple 68, 85, 102, 119,
+153 and 170 read 1 high. Both ran beside the two spread runs below and the block benches.
+
+Levels off the code centres
+---------------------------
+
+``make spread`` converts, after calibration, 32 levels drawn once with a fixed seed, two in
+each segment (tests/cases/spread_levels.txt), then 10 mV below vrefl and 10 mV above vrefh,
+and compares each code with floor((v - vrefl) / LSB) clamped to 0 and 255. Samples 1 and 2 at
+tt and ff_lowv_hot, schematic, commit 0c40203 (``make spread CORNER=... ADC_CONFIG=
+benches/adc_crossings.toml SAMPLES=2``):
+
+.. csv-table::
+   :header: "Corner", "spread_err_lsb", "levels off by one", "vhold_err_mv", "run_minutes"
+
+   "tt", "1, 1", "6 and 4 of 34", "0.615 to 0.627", "43.9 to 44.5"
+   "ff_lowv_hot", "1, 1", "5 and 3 of 34", "1.047 to 1.051", "41.3 to 42.2"
+
+Every code is within 1 LSB, including 0 for 0.74 V and 255 for 1.56 V. The misses sit next to
+thresholds: 224.93 LSB read 225, and 80.96 read 81, 0.07 and 0.04 LSB from the threshold above,
+while 192.04, 183.07 and 176.02 read one code low from 0.04, 0.07 and 0.02 LSB above theirs.
+The largest distance was 11.25 LSB read as 10, at ff_lowv_hot sample 1, a threshold 0.25 LSB
+(0.8 mV) high there. The first cut of the change (commit e79b93f) gave spread_err_lsb 1 in all
+four runs as well.
 
 Summary of misses
 -----------------
@@ -152,12 +240,13 @@ Summary of misses
 
    "comp", "ss_cold_rc_low", "trim_pos_mv, trim_neg_mv", "13.90, 13.88 mV", "at least 15 mV"
    "comp", "ff_hot_rc_high", "step_mv", "1.22 to 1.27 mV", "1.0 to 1.25 mV (plan)"
-   "ladder", "ss_lowv_cold", "switch_ratio_pct", "1.082 %", "at most 1 %"
-   "ladder", "ss_cold_rc_low", "switch_ratio_pct", "1.270 %", "at most 1 %"
-   "ladder", "ff_lowv_hot", "coarse_kick_mv", "164 mV", "open (15 mV at ff_hot)"
-   "ladder", "all but ss_cold_rc_low", "settle_440ns_mv", "0.35 to 1.26 mV", "0.31 mV (budget)"
+   "ladder", "ff_hot_rc_high", "settle_440ns_mv", "0.38 mV (1.74 with the drawn comparator)", "0.31 mV (budget)"
+   "ladder", "ss_lowv_cold, ff_lowv_hot", "settle_440ns_mv, drawn comparator", "0.44, 0.76 mV", "0.31 mV (budget)"
+   "th", "ss_cold", "settle_err_mv", "0.39 mV", "0.31 mV (plan, 200 ns)"
 
-No circuit was changed for the ladder and logic runs. Each miss stands in signoff/pending.
+The ladder misses of the lvt switches (switch_ratio_pct at both ss crossings and the 164 mV
+kick at ff_lowv_hot) are mended, and the crossings that showed them are rows in
+signoff/frontend.toml, which CI runs. Each remaining miss stands in signoff/pending.
 
 Run time
 --------

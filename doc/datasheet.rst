@@ -63,7 +63,7 @@ sample taken at falling edge n is in d[7:0] shortly after rising edge n+1.
      - Event
    * - falling edge
      - trk and the string's precharge fall and the hold begins
-   * - + 4.0 to 5.4 ns
+   * - + 4.0 to 5.5 ns
      - the coarse comparators fire, and their latches hold the thermometer
    * - + 3.7 to 4.8 ns more
      - the one-hot select settles and the fine string connects to segment k
@@ -74,15 +74,15 @@ sample taken at falling edge n is in d[7:0] shortly after rising edge n+1.
    * - + 6.9 to 9.6 ns
      - the string is released and precharged to vin, and tracking resumes
 
-The delays are the logic bench's at the three corners and the four crossings, from the two runs
-of 2026-12-23 that doc/crossings.rst describes.
+The delays are the logic bench's at the three corners and the four crossings, from the runs of
+commit 0c40203 that doc/crossings.rst describes.
 
 ::
 
                track n           hold n                 track n+1
     clk      __/''''''''''''''''\_______________________/''''''''''''''''\____
     vhold      follows vin       | sample n held
-    coarse                       +4.0..5.4 ns: fire, thermometer latched
+    coarse                       +4.0..5.5 ns: fire, thermometer latched
     sel, string                       +3.7..4.8 ns more: string on segment k
     fine                                                 ^ fire
     d[7:0]   ===== code n-1 ===========================X=+4.9..6.8 ns== code n ==
@@ -125,6 +125,12 @@ Operating conditions
      - 1 MHz through 50 Ohm, 1 ns edges
    * - vin source
      - 1 kOhm
+   * - vin while tracking
+     - 0.74 to 1.56 V for the track-and-hold and ladder rows. Below about 0.65 V the
+       string ends, which sit on vin while tracking, draw current from the references through
+       the low segment switches: 16 uA at 0.5 V and up to 0.3 mA at 0 V at ff and 85 C (DC
+       decks of the schematic ladder). The current stops when the precharge does, a whole
+       period before the next sample's coarse decision. The recovery is not simulated.
 
 The figures below are given at the three corners of the sign-off, tt (1.8 V, 27 C), ss_cold
 (slow transistors, 1.71 V, -20 C, high res and cap) and ff_hot (fast transistors, 1.89 V, 85 C,

@@ -231,3 +231,114 @@ with bypass) read no ripple shift at all, but code 255 read 254 at tt and 253 at
 
 The change was not adopted. A second attempt would need the pair resized for the lower drain
 level, the sign pfet's well on vrefh and a separate vrefh line for the loads.
+
+Front end at the crossed corners
+--------------------------------
+
+Runs outside CI found the front end failing at ff, 1.71 V, 85 C: an input of 1.524 V read
+code 245 instead of 247, with vhold 6.5 mV low, because the off lvt pfets on both string ends
+leaked from vin through its 1 kOhm source during precharge. At ss, 1.71 V, -20 C the ladder
+switches reached 1.08 % and 1.27 % of R_S. Finding 16 of the plan's review adds that both string
+ends sit on vin, so the leakage budget is 0.3 uA in all, and that resizing cannot meet it,
+because off-leakage times on-resistance does not change with width. What each repair came to:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Repair
+     - Result
+   * - 1. Front end at ff, 1.71 V, 85 C
+     - Fixed by the choice of device. The segment switches are native nfets
+       (nfet_03v3_nvt) with regular-Vt pfets at L = 0.18 (cells/ladder.spice). With vin 10 mV
+       above vrefh the string ends drew 10.1 uA there before and 0.009 uA after the change
+       (commit e79b93f). At commit 0c40203 they draw at most 0.043 uA at 10 mV beyond either
+       reference, from the ladder bench's precharge windows. The whole converter there read
+       its 32 levels within 1 LSB (doc/failures/ladder.rst, doc/crossings.rst).
+   * - 2. T/H bench with its real loads
+     - Fixed. benches/th.sp carries the ladder on vin and the thirty comparators on vhold and
+       prints track_err_mv from 0.74 to 1.56 V. Rows th_track (the three corners, in
+       signoff/adc.toml) and th_track_crossed (ff, 1.71 V, 85 C, in signoff/frontend.toml). The
+       ladder bench prints leak_ua at 10 mV beyond both references and coarse_kick_mv, with the
+       rows ladder_leak and ladder_kick_crossed at ff, 1.71 V, 85 C and ladder_kick at the
+       three corners.
+   * - 3. Ladder switches at ss, 1.71 V, -20 C
+     - Fixed by the same change: 0.74 % with typical passives and 0.86 % with low ones, row
+       ladder_switch_crossed in signoff/frontend.toml. The fine taps' settling at 440 ns is
+       printed beside it and is listed where it misses (ladder_settling).
+   * - 4. Levels off the code centres and beyond the references
+     - ``make spread``: 32 levels drawn once with a fixed seed (tests/cases/spread_levels.txt),
+       two in each segment, plus 10 mV beyond each reference, each code against
+       floor((v - vrefl) / LSB) clamped to 0 and 255. Runs at tt and at ff, 1.71 V, 85 C in
+       doc/crossings.rst.
+   * - 5. The whole converter at ff, 1.71 V, 85 C
+     - The locked run there, recorded in doc/crossings.rst.
+   * - Finding 16
+     - The error is budgeted at vhold (track_err_mv at most 0.3 mV) and met by a device that is
+       off by 0.7 V with its gate at 0, not by resizing. Covered by the T/H bench with its real
+       loads from vrefl - 10 mV to vrefh + 10 mV, the ladder bench's leak_ua, and the whole
+       converter at that corner.
+
+Review of the native-nfet ladder switches
+-----------------------------------------
+
+The change of switch device (commit e79b93f) was reviewed by one reviewer who had no part in
+it. The reviewer read the specification, the plan and its review, the old and new ladder, the
+T/H, ladder and logic benches and the measured figures, worked the cases from the kit's models,
+and ran DC decks and copies of the ladder bench of its own at the crossed corners (schematic).
+Seven cases, with what the design now does about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The native precharge nfet, its gate at 0, conducts from an input that falls below
+       about 0.6 V during the hold: at vin = 0.40 V the fine taps moved by 62 mV at ff,
+       1.71 V, 85 C.
+     - none for a row; a shared input may move during the hold
+     - Precharge nfets back to nfet_01v8_lvt (commit 0c40203). The pfet carries the precharge
+       from about 1.0 V up.
+     - ladder bench settling and leak_ua. No bench moves the input during the hold. In a DC
+       deck the lvt nfet with gate and input at 0 draws 3 to 18 nA at ff and 85 C, which can move
+       a tap by at most 0.3 mV through the ladder's 16 kOhm at mid scale (estimate).
+   * - The leakage window sat at vrefh + 10 mV, where the new ladder leaks least. At
+       vrefl - 10 mV the string ends draw 0.045 uA, and far below the range far more (16 uA at
+       0.5 V, up to 0.3 mA at 0 V, drawn from the references).
+     - none; the row watched the wrong end
+     - The ladder bench reads both ends and prints the larger. The datasheet states what an
+       input below the range draws.
+     - ladder_leak row
+   * - Break-before-make was judged at half of dvdd, but a native switch conducts until its
+       gate is near 0.4 V, and the logic bench's gate loads were still the old ladder's. With
+       the new loads the margin read -0.5 to -0.7 ns.
+     - erodes break-before-make
+     - Select drivers in coarse_enc resized for the new gate loads (nor2_2 on the native
+       gates, inv_4 on the wide pfet gates near vrefh, a smaller pre_b buffer). The logic
+       bench counts sel as on from 0.2 dvdd and sel_b and pre_b from 0.7 dvdd, the levels at
+       which the switches pass 10 kOhm at ff and 85 C.
+     - logic bench bbm_margin_ns and bbm_ns at every corner (doc/crossings.rst)
+   * - 15 of the 32 switches were single native nfets, where the specification asks for
+       transmission gates.
+     - deviation from the specification
+     - A one-finger pfet at L = 0.18 joins every native nfet below 1.15 V.
+     - ladder bench leak_ua
+   * - With the string precharged to the top of each segment, the fine taps settle to
+       0.36 mV at 440 ns at ff, 1.89 V, 85 C with high passives.
+     - erodes the 0.31 mV line at one crossing
+     - Not fixed. Listed as ladder_settling.
+     - ladder bench at the crossings
+   * - The 2 MS/s window got worse: settle_200ns_mv rose at tt from 3.4 to 6.0 mV, because
+       the smaller precharge no longer returns the charge a segment switch takes.
+     - stretch only
+     - Not fixed. Listed as ladder_settling; the 2 MS/s pass is ``make fast``.
+     - ladder bench settle_200ns_mv
+   * - The ladder is not drawn. The native nfets need hvi and the native implant, and no
+       diff or poly may straddle hvi, so each switch on t8..t16 becomes a thick-oxide island
+       and a pfet island.
+     - none yet
+     - Gate area falls from 2816 to 1779 um2, so area should not block.
+     - Magic DRC and netgen LVS once the ladder is drawn

@@ -296,3 +296,16 @@ Machines of the same kind differ. On 2026-12-23, two tt runs of the same deck at
 (``signoff sim``) took 72.8 and 73.3 minutes, and that day's clean-clone CI was cut off before
 its end. So a run time is compared only against a reference started beside it, and the adc
 bench's limit of 105 minutes is set for the slower machine.
+
+The track-and-hold bench with its loads
+---------------------------------------
+
+The T/H bench now carries the ladder and the thirty comparators (not firing), so a point costs
+about as much as in the ladder bench. Its step cap was raised from 1 ns to 5 ns after both were
+run at tt, ss_cold and ff_lowv_hot, three at a time beside six whole-converter runs (signoff sim
+on a scratch configuration, ladder of commit e79b93f, 2026-12-24). Every figure agreed within
+0.01 mV (track_err_mv 0.0029 against 0.0029 at tt, pedestal_dep_mv 0.174 against 0.178,
+settle_err_mv 0.386 against 0.395 at ss_cold), and a run took 2.1 to 2.3 minutes against 6.3 to
+6.7. CI runs the bench at the three corners in signoff/adc.toml and at ff_lowv_hot in
+signoff/frontend.toml, where the ladder bench also runs at three crossed corners. That
+configuration took 6.5 minutes on two cores beside six whole-converter runs.

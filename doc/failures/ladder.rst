@@ -111,9 +111,19 @@ source. The ladder bench's precharge window at 10 mV above vrefh read 10.1 uA fr
 width.
 
 The segment switches are now native nfets (nfet_03v3_nvt, L = 0.5) up to 1.3 V, with
-regular-Vt pfets at L = 0.18 joining them from 1.15 V and taking over near vrefh. The native
-nfet's gate sits 0.74 V or more below both of its terminals when off, and near 1.0 V it
-conducts about five times better than the lvt pfet did, so the switches got smaller as well.
-The string ends now draw 0.009 uA at that corner, the coarse kick is under 0.6 mV at every
-corner, the switches stay under 0.87% of R_S at both slow crossings, and the fine taps settle
-to 0.33 mV or better at 440 ns. Figures and runs are in doc/crossings.rst.
+regular-Vt pfets at L = 0.18, one finger below 1.15 V and wider above, taking over near vrefh.
+The native nfet's gate sits 0.74 V or more below both of its terminals when off, and near 1.0 V
+it conducts about five times better than the lvt pfet did, so the switches got smaller as well.
+The precharge nfet stayed lvt, because a native one conducts from an input below about 0.6 V
+while the string converts. In the ladder bench the string ends now draw at most 0.044 uA at
+10 mV beyond either reference, the coarse kick is under 0.3 mV at every corner, and the switches
+stay under 0.87 % of R_S. Figures and runs are in doc/crossings.rst.
+
+Native switches turn off late
+-----------------------------
+
+A native nfet conducts until its gate is near 0.4 V, well below an inverter's trip point, and
+the wide pfets near vrefh now hang on sel_b15 with 0.75 pF. With coarse_enc's old drivers the
+logic bench found the top pfets still on 0.5 to 0.7 ns after the precharge had started. The
+drivers are now sized for the new gate loads, and the bench judges break-before-make at the
+levels where the switches pass 10 kOhm (bbm_margin_ns 0.12 to 0.32 ns).

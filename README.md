@@ -63,6 +63,15 @@ and every part not built yet, stands in signoff/pending with its reason.
 | fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.82 mV | 0.35 mV | ladder bench, not met |
 | coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.6 mV | ladder bench, open |
 
+The track-and-hold and ladder also carry rows of the project's own, on the blocks' benches with
+their real loads: th_track (tracking error at the hold at most 0.3 mV, inputs 10 mV beyond each
+reference) and ladder_kick (coarse-tap kick at most 1 mV) at the three corners in
+signoff/adc.toml, and at the crossed corners where the lvt ladder once failed, in
+signoff/frontend.toml, ladder_switch_crossed, ladder_leak (string ends at most 0.3 uA from vin),
+ladder_kick_crossed and th_track_crossed. The ladder's switches are native nfets with
+regular-Vt pfets since commit e79b93f; the table above is from before that change, and
+doc/crossings.rst gives the block benches and whole-converter runs at ff, 1.71 V, 85 C after it.
+
 The same CI run caught all four planted faults: the swapped trim sign (trim_range_pos), the
 short fine-string unit (sndr 41.3 dB at ff_hot), the repeated majority term (seq_bench 32
 failures) and the crossed pair gates of the drawn comparator (LVS). In the CI runs of commits
