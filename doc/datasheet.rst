@@ -186,19 +186,20 @@ Output spectrum of the model for the 97 kHz sine at tt, for the seed with the le
 The comparator with its trim array, drawn by layout/comparator.py (doc/comparator_layout.rst).
 
 The plots are made by tools/plot_datasheet.py and the table by tools/datasheet_table.py, from
-the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The plots here come
-from the clean-clone CI run of commit e714d36 (2026-12-24, 55 minutes on 8 cores), which also
-gave the comparator-noise estimate above. The table was made again from the clean-clone CI run
-of commit b95c723 the same day (65 minutes on 8 cores of another machine), whose values.csv was
-the same row for row, and names that run.
+the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The plots and the
+table here come from the clean-clone CI run of commit 4184806 (2026-12-24, 61 minutes on 8
+cores), the first with the native-nfet ladder switches. The comparator-noise estimate above is
+from the CI run of commit e714d36, and the comparator has not changed since.
 
 Known limits
 ------------
 
-The model misses DNL and INL at every corner. Word 8 of the trim DAC shifts the trip point by
-2.4 mV more than word 7 where one step is expected, and vhold moves by up to 1.6 mV between the
-coarse and the fine decision at ff_hot, which moves the fine thresholds alone
-(doc/failures/model.rst). The converter's configuration still simulates the comparator's
-schematic, whose residual offset misses 1.2 mV in two of ten samples at tt (1.41 and 1.93 mV
-in the same CI run). Each open item is in
+In the CI run of commit 4184806 the model misses DNL at every corner (0.75 to 0.81 LSB) and
+INL at ss_cold (0.78 LSB). With the earlier ladder of lvt pfet switches, the misses were traced
+to two causes: word 8 of the trim DAC shifts the trip point by 2.4 mV more than word 7 where one
+step is expected, and vhold moved by up to 1.6 mV between the coarse and the fine decision at
+ff_hot, which moves the fine thresholds alone (doc/failures/model.rst). The native-nfet switches
+lowered both figures, and the causes have not been analysed again since. The converter's
+configuration still simulates the comparator's schematic, whose residual offset misses 1.2 mV
+in two of ten samples at tt (1.41 and 1.93 mV in the same CI run). Each open item is in
 signoff/pending.

@@ -38,9 +38,8 @@ the comparator's schematic, because the first drawing misconverted in the adc ru
 (doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
 schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
 block simulations of the schematic at the same corner. The figures were made by the clean-clone
-CI run of commit b95c723 (`bash .ci/run` with an empty HOME, both configurations at once,
-2026-12-24) at the shared setting `trtol=2 xtrtol=2`; the run of e714d36 the same day gave the
-same values.csv row for row. Offsets are after trim. A row not met,
+CI run of commit 4184806 (`bash .ci/run` with an empty HOME, all three configurations at once,
+2026-12-24) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
 and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -48,36 +47,38 @@ and every part not built yet, stands in signoff/pending with its reason.
 | offset_residual | at most 1.2 mV | 1.93, not met (2 of 10 over) | 1.15 | 0.78 | comp bench, schematic, 10 samples a corner |
 | offset_residual, drawn comparator | at most 1.2 mV | 0.82 | 0.68 | 0.57 | comp bench, extracted, signoff/comp.toml, 10 samples a corner |
 | trim_range_pos / neg | at least 15 mV | 16.8 / 17.5 | 17.0 / 18.2 | 16.6 / 16.7 | comp bench, schematic, worst of 10 samples |
-| ladder_switch | at most 1 % | 0.86 % | 0.95 % | 0.83 % | ladder bench |
-| levels32_tt, levels32 | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench, samples 1 and 2 |
+| ladder_switch | at most 1 % | 0.69 % | 0.65 % | 0.87 % | ladder bench |
+| levels32_tt, levels32 | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench, samples 1 and 2 |
 | ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench |
 | cal_cycles | at most 64 | 21.76, 21.76 | 21.76, 21.76 | 21.76, 21.76 | adc bench |
-| power | at most 1.1 mW | 0.359, 0.370 | 0.331, 0.343 | 0.394, 0.402 | adc bench, 1 MS/s, all supplies |
-| model_agreement | within 1 LSB | 1, 0 | 0, 1 | 1, 0 | adc bench: model against transistors on the 32 levels |
-| dnl | at most 0.5 LSB | 0.94, not met | 0.80, not met | 1.07, not met | model bench, worst of 40 mismatch seeds |
-| inl | at most 0.75 LSB | 0.86, not met | 0.78, not met | 1.00, not met | model bench, worst of 40 mismatch seeds |
-| sndr | at least 46 dB | 47.13 | 47.46 | 47.55 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
+| power | at most 1.1 mW | 0.374, 0.366 | 0.346, 0.338 | 0.405, 0.398 | adc bench, 1 MS/s, all supplies |
+| model_agreement | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench: model against transistors on the 32 levels |
+| dnl | at most 0.5 LSB | 0.81, not met | 0.75, not met | 0.76, not met | model bench, worst of 40 mismatch seeds |
+| inl | at most 0.75 LSB | 0.73 | 0.78, not met | 0.64 | model bench, worst of 40 mismatch seeds |
+| sndr | at least 46 dB | 47.25 | 47.39 | 47.62 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
 | seq_bench, seq_reset | no failure, no unknown output | 0, 0 | | | seq bench in Icarus, no analog corner: 22 cycles, 323 checks after reset |
 | flow_setup, flow_hold, flow_routed | at least 0 ns, 0 ns, no violation | 147.2 ns, 0.294 ns, 0 | | | stock OpenROAD flow on sky130hd, worst of its slow and fast corners, 1306 cells |
 | levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast` at an earlier setting with bypass, outside CI |
-| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.46 mV | 0.82 mV | 0.35 mV | ladder bench, not met |
-| coarse-tap kick at the decision | | 0.16 mV | 0.04 mV | 14.6 mV | ladder bench, open |
+| th_track (own row) | at most 0.3 mV | 0.003 mV | 0.005 mV | 0.044 mV | th bench with the ladder and thirty comparators as loads |
+| ladder_kick (own row) | at most 1 mV | 0.024 mV | 0.007 mV | 0.209 mV | ladder bench |
+| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.094 mV | 0.206 mV | 0.032 mV | ladder bench; 0.38 mV at ff 1.89 V 85 C with high passives, listed |
 
 The track-and-hold and ladder also carry rows of the project's own, on the blocks' benches with
-their real loads: th_track (tracking error at the hold at most 0.3 mV, inputs 10 mV beyond each
-reference) and ladder_kick (coarse-tap kick at most 1 mV) at the three corners in
-signoff/adc.toml, and at the crossed corners where the lvt ladder once failed, in
-signoff/frontend.toml, ladder_switch_crossed, ladder_leak (string ends at most 0.3 uA from vin),
-ladder_kick_crossed and th_track_crossed. The ladder's switches are native nfets with
-regular-Vt pfets since commit e79b93f; the table above is from before that change, and
-doc/crossings.rst gives the block benches and whole-converter runs at ff, 1.71 V, 85 C after it.
+their real loads: th_track and ladder_kick above, and, in signoff/frontend.toml at the crossed
+corners where the lvt-switch ladder once failed, ladder_switch_crossed (0.74 % and 0.86 % at ss,
+1.71 V, -20 C with typical and low passives), ladder_leak (0.043 uA drawn from vin by the string
+ends at ff, 1.71 V, 85 C, at most 0.3), ladder_kick_crossed (0.26 mV) and th_track_crossed
+(0.044 mV), all met (SIGNOFF PASS in the same CI run). The ladder's switches are native nfets
+with regular-Vt pfets since commit e79b93f, and doc/crossings.rst gives the block benches and the
+whole converter at ff, 1.71 V, 85 C after the change, including levels off the code centres.
 
 The same CI run caught all four planted faults: the swapped trim sign (trim_range_pos), the
 short fine-string unit (sndr 41.3 dB at ff_hot), the repeated majority term (seq_bench 32
 failures) and the crossed pair gates of the drawn comparator (LVS). In the CI runs of commits
 8f57729 and 709045b at ff_hot and ss_cold, codes 17 and 238 (1.5 LSB from a coarse tap) took
-the right segment in every run, which a 14 mV kick could have upset. At 1.71 V, 85 C and fast
-transistors the kick reaches 164 mV (doc/crossings.rst). The core holds 2479 MOSFETs, the
+the right segment in every run, which the 14 mV kick of the lvt-switch ladder could have upset.
+At 1.71 V, 85 C and fast transistors that ladder kicked the coarse taps by 164 mV, and the
+native-nfet ladder by 0.26 mV (doc/crossings.rst). The core holds 2479 MOSFETs, the
 extracted comparator 48 against the schematic's 38.
 
 ## Simulation cost
@@ -85,12 +86,14 @@ extracted comparator 48 against the schematic's 38.
 | Run | Real time | Memory |
 |---|---|---|
 | comp bench, one sample | about 30 s | 0.2 GB |
-| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of b95c723, against 30 minutes | 51.7 to 56.0 minutes, not met; 50.9 to 54.3 CPU-minutes (its run_cpu_minutes) | 1.81 GB peak resident (its run_peak_gb) |
+| adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of 4184806, against 30 minutes | 48.7 to 53.8 minutes, not met; 46.7 to 51.1 CPU-minutes (its run_cpu_minutes) | 1.83 GB peak resident (its run_peak_gb) |
+| the same in the CI run of b95c723, with the lvt-switch ladder | 51.7 to 56.0 minutes; 50.9 to 54.3 CPU-minutes | 1.81 GB |
 | the same in the CI run of e714d36, earlier the same day on another machine | 45.0 to 49.0 minutes | 1.8 GB resident, read with ps |
 | the same at tt, two at once (`signoff sim`, 2026-12-23, another machine of this kind) | 72.8 to 73.3 minutes | not measured |
 | model bench, block simulations of one corner (its printed block_minutes), in the CI run of b95c723 | 1.19 to 1.76 minutes (0.84 to 1.37 in the run of e714d36) | 0.94 GB peak resident for the front-end deck, from its exit status (`signoff sim signoff/adc.toml model --corner tt`, 2026-12-24) |
 | adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
+| CI, clean clone of 4184806, 8 cores, all three configurations with all four planted faults | 61.3 minutes real, 369 user CPU-minutes and 3 system (/usr/bin/time) | 17.6 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of b95c723, 8 cores, both configurations with all four planted faults | 64.6 minutes real, 383 user CPU-minutes and 3 system (/usr/bin/time) | 16.9 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of e714d36, 8 cores, earlier the same day on another machine | 55.4 minutes real, 327 user CPU-minutes | not measured |
 
@@ -100,8 +103,10 @@ made with bypass=1, which froze slow settling by about 1 mV and was dropped
 (doc/simulation_cost.rst, doc/failures/integration.rst). Both CI runs gave the same values.csv
 row for row, so the decks took the same path, and the model's block simulations, which nothing
 changed, took 1.19 to 1.76 minutes against 0.84 to 1.37: the 17% longer CI of b95c723 points to
-the machine. At 383 CPU-minutes CI does not fit two cores within 120 minutes, and on this machine
-it no longer fits 60 minutes on 8 cores; both are listed in signoff/pending (adc_run_time).
+the machine. The CI of 4184806 added the front-end configuration (the T/H bench with its loads
+and the ladder bench at the crossed corners) and still took 61.3 minutes and 369 CPU-minutes. At
+that cost CI does not fit two cores within 120 minutes, nor 60 minutes on 8 cores here; both are
+listed in signoff/pending (adc_run_time).
 
 ## Layout of the repository
 
