@@ -274,16 +274,18 @@ ronf15 onf15_src fon15 300
 * segment nfet conducts (under 10 kOhm) from a gate of about 0.42 V and a pfet from about
 * 1.15 V down at ff and 85 C, so sel counts as on from 0.2 dvdd and sel_b and pre_b from
 * 0.7 dvdd. The precharge nfet is lvt and needs about 1.1 V, so pre keeps half of dvdd.
-bselcount selcount 0 v=(v(sel0) > 0.2*{dvdd}) + (v(sel1) > 0.2*{dvdd}) + (v(sel2) > 0.2*{dvdd}) + (v(sel3) > 0.2*{dvdd}) + (v(sel4) > 0.2*{dvdd}) + (v(sel5) > 0.2*{dvdd}) + (v(sel6) > 0.2*{dvdd}) + (v(sel7) > 0.2*{dvdd}) + (v(sel8) > 0.2*{dvdd}) + (v(sel9) > 0.2*{dvdd}) + (v(sel10) > 0.2*{dvdd}) + (v(sel11) > 0.2*{dvdd}) + (v(sel12) > 0.2*{dvdd}) + (v(sel13) > 0.2*{dvdd}) + (v(sel14) > 0.2*{dvdd}) + (v(sel15) > 0.2*{dvdd})
+vselon sel_on 0 {0.2*dvdd}
+vpfeton pfet_on 0 {0.7*dvdd}
+bselcount selcount 0 v=(v(sel0) > v(sel_on)) + (v(sel1) > v(sel_on)) + (v(sel2) > v(sel_on)) + (v(sel3) > v(sel_on)) + (v(sel4) > v(sel_on)) + (v(sel5) > v(sel_on)) + (v(sel6) > v(sel_on)) + (v(sel7) > v(sel_on)) + (v(sel8) > v(sel_on)) + (v(sel9) > v(sel_on)) + (v(sel10) > v(sel_on)) + (v(sel11) > v(sel_on)) + (v(sel12) > v(sel_on)) + (v(sel13) > v(sel_on)) + (v(sel14) > v(sel_on)) + (v(sel15) > v(sel_on))
 bovl ovl 0 v=(v(selcount) > 1.5)
-bselbcount selbcount 0 v=(v(sel_b0) < 0.7*{dvdd}) + (v(sel_b1) < 0.7*{dvdd}) + (v(sel_b2) < 0.7*{dvdd}) + (v(sel_b3) < 0.7*{dvdd}) + (v(sel_b4) < 0.7*{dvdd}) + (v(sel_b5) < 0.7*{dvdd}) + (v(sel_b6) < 0.7*{dvdd}) + (v(sel_b7) < 0.7*{dvdd}) + (v(sel_b8) < 0.7*{dvdd}) + (v(sel_b9) < 0.7*{dvdd}) + (v(sel_b10) < 0.7*{dvdd}) + (v(sel_b11) < 0.7*{dvdd}) + (v(sel_b12) < 0.7*{dvdd}) + (v(sel_b13) < 0.7*{dvdd}) + (v(sel_b14) < 0.7*{dvdd}) + (v(sel_b15) < 0.7*{dvdd})
-bbbm bbm 0 v=((v(selcount) + v(selbcount)) > 0.5)*(((v(pre) > 0.5*{dvdd}) + (v(pre_b) < 0.7*{dvdd})) > 0.5)
+bselbcount selbcount 0 v=(v(sel_b0) < v(pfet_on)) + (v(sel_b1) < v(pfet_on)) + (v(sel_b2) < v(pfet_on)) + (v(sel_b3) < v(pfet_on)) + (v(sel_b4) < v(pfet_on)) + (v(sel_b5) < v(pfet_on)) + (v(sel_b6) < v(pfet_on)) + (v(sel_b7) < v(pfet_on)) + (v(sel_b8) < v(pfet_on)) + (v(sel_b9) < v(pfet_on)) + (v(sel_b10) < v(pfet_on)) + (v(sel_b11) < v(pfet_on)) + (v(sel_b12) < v(pfet_on)) + (v(sel_b13) < v(pfet_on)) + (v(sel_b14) < v(pfet_on)) + (v(sel_b15) < v(pfet_on))
+bbbm bbm 0 v=((v(selcount) + v(selbcount)) > 0.5)*(((v(pre) > 0.5*{dvdd}) + (v(pre_b) < v(pfet_on))) > 0.5)
 
 .tran 10n {6.5*tclk} 0 50n
 
 .control
 set num_threads=1
-save dvdd clk trk trk_b fire_c fire_f sel_en reg_clk cal_int pre c3 c2 c1 c0 f3 f2 f1 f0 d7 d6 d5 d4 d3 d2 d1 d0 ovl bbm pre_b tclk_val vdd#branch sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 sel4 sel_b4 sel5 sel_b5 sel6 sel_b6 sel7 sel_b7 sel8 sel_b8 sel9 sel_b9 sel10 sel_b10 sel11 sel_b11 sel12 sel_b12 sel13 sel_b13 sel14 sel_b14 sel15 sel_b15
+save dvdd sel_on pfet_on clk trk trk_b fire_c fire_f sel_en reg_clk cal_int pre c3 c2 c1 c0 f3 f2 f1 f0 d7 d6 d5 d4 d3 d2 d1 d0 ovl bbm pre_b tclk_val vdd#branch sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 sel4 sel_b4 sel5 sel_b5 sel6 sel_b6 sel7 sel_b7 sel8 sel_b8 sel9 sel_b9 sel10 sel_b10 sel11 sel_b11 sel12 sel_b12 sel13 sel_b13 sel14 sel_b14 sel15 sel_b15
 run
 let halfv = 0.5*v(dvdd)[0]
 let period = v(tclk_val)[0]
@@ -296,6 +298,7 @@ meas tran sel_en_delay trig v(fire_c) val=$&halfv rise=1 td=$&tfall targ v(sel_e
 meas tran trk_fall_delay trig v(clk) val=$&halfv fall=1 td=$&tfall targ v(trk) val=$&halfv fall=1 td=$&tfall
 meas tran fire_f_delay trig v(clk) val=$&halfv rise=1 td=$&trise targ v(fire_f) val=$&halfv rise=1 td=$&trise
 meas tran reg_clk_delay trig v(clk) val=$&halfv rise=1 td=$&trise targ v(reg_clk) val=$&halfv rise=1 td=$&trise
+meas tran fine_capture trig v(fire_f) val=$&halfv rise=1 td=$&trise targ v(reg_clk) val=$&halfv rise=1 td=$&trise
 meas tran sel_en_fall_delay trig v(clk) val=$&halfv rise=1 td=$&trise targ v(sel_en) val=$&halfv fall=1 td=$&trise
 meas tran trk_rise_delay trig v(clk) val=$&halfv rise=1 td=$&trise targ v(trk) val=$&halfv rise=1 td=$&trise
 meas tran fire_c_fall_delay trig v(clk) val=$&halfv rise=1 td=$&trise targ v(fire_c) val=$&halfv fall=1 td=$&trise
@@ -308,8 +311,8 @@ let trise2 = 2.9*period
 meas tran pre_rise_delay trig v(clk) val=$&halfv rise=1 td=$&trise2 targ v(pre) val=$&halfv rise=1 td=$&trise2
 
 * break-before-make margins
-let nlow = 0.2*v(dvdd)[0]
-let phigh = 0.7*v(dvdd)[0]
+let nlow = v(sel_on)[0]
+let phigh = v(pfet_on)[0]
 let bbm_margin = 1
 let tdm = 1.45*period
 let tdb = 1.95*period
@@ -788,6 +791,12 @@ let fire_f_delay_ns = fire_f_delay*1e9
 echo "fire_f_delay_ns = $&fire_f_delay_ns"
 let reg_clk_delay_ns = reg_clk_delay*1e9
 echo "reg_clk_delay_ns = $&reg_clk_delay_ns"
+
+* time a comparator has from its fire edge to the capture of its decision
+let coarse_capture_ns = sel_en_delay_ns
+echo "coarse_capture_ns = $&coarse_capture_ns"
+let fine_capture_ns = fine_capture*1e9
+echo "fine_capture_ns = $&fine_capture_ns"
 let sel_en_fall_delay_ns = sel_en_fall_delay*1e9
 echo "sel_en_fall_delay_ns = $&sel_en_fall_delay_ns"
 let trk_rise_delay_ns = trk_rise_delay*1e9
