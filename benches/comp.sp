@@ -15,8 +15,11 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 vrh vrefh_s 0 {vrefh}
 rrh vrefh_s vrefh 1
+vrl vrefl_s 0 {vrefl}
+rrl vrefl_s vrefl 1
 ibias avdd ibias 10u
 xbias ibias nbias avdd 0 bias
+xtrimref ntrim vrefh vrefl avdd 0 trimref
 
 * clock, 1 MHz then 5 MHz, and fire from clkgen's input buffer and fire driver cells
 * The fire edge comes out of transistors, as in the converter, and not from a source
@@ -61,7 +64,7 @@ bref ref_s 0 v = v(lvl)
 rref ref_s ref 1.2k
 
 * device under test
-xdut vhold ref cal cal_b fire_c trim4 trim3 trim2 trim1 trim0 outp outn nbias comp_avdd 0 vrefh comparator
+xdut vhold ref cal cal_b fire_c trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim comp_avdd 0 vrefh comparator
 
 * SR latch
 xset outn qb 0 0 dvdd dvdd raw sky130_fd_sc_hd__nand2_1

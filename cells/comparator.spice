@@ -1,6 +1,6 @@
 * Trimmed comparator: degenerated preamplifier into a StrongARM latch
 
-.subckt comparator vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias avdd avss vrefh
+.subckt comparator vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh
 
 * input switches
 * inp only drives a gate, so the width is set by the on-resistance near 1.15 V, where
@@ -50,11 +50,11 @@ xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * trim sinks, binary weighted from one unit geometry
-xmu0 u0 nbias avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmu1 u1 nbias avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmu2 u2 nbias avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=20 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xmu3 u3 nbias avss avss sky130_fd_pr__nfet_01v8 w=6.72 l=20 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xmuh uh nbias avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu0 u0 ntrim avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmu1 u1 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmu2 u2 ntrim avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=20 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xmu3 u3 ntrim avss avss sky130_fd_pr__nfet_01v8 w=6.72 l=20 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xmuh uh ntrim avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * trim enables
 xme0 tsum trim0 u0 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from shapes import TEXT, contact_column, cuts, layout, rect, ring_side, snap, start, via1, via2, via3
 
-PORTS = "vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias avdd avss vrefh".split()
+PORTS = "vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh".split()
 # nets of the two latch halves, outermost first, and the net on the mirror axis
 PAIRS = [("outp", "outn"), ("ba", "bb"), ("la", "lb"), ("x1", "x2"), ("d1", "d2")]
 CENTRE = ["fire", "lt"]
@@ -310,7 +310,7 @@ for xp, dummy in ((xa - 0.5, col_x[0]), (xb + 0.5, col_x[-1])):
 xp = xb + 0.5
 rect("mcon", xp - 0.085, yt - 1.2, xp + 0.085, yt - 1.03)
 rect("m1", xp - 0.13, yt - 1.26, xp + 0.13, yt - 0.97)
-stubs.append([None, "nbias", xp, yt - 1.1])
+stubs.append([None, "ntrim", xp, yt - 1.1])
 # enables, the half unit's enable and the NMOS of the sign steering
 x = xb + 2.2
 for d, g, s in (("tsum", "trim3", "u3"), ("tsum", "trim2", "u2"), ("tsum", "trim1", "u1"), ("tsum", "trim0", "u0"),

@@ -9,8 +9,11 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 vrh vrefh_s 0 {vrefh}
 rrh vrefh_s vrefh 1
+vrl vrefl_s 0 {vrefl}
+rrl vrefl_s vrefl 1
 ibias avdd ibias 10u
 xbias ibias nbias avdd 0 bias
+xtrimref ntrim vrefh vrefl avdd 0 trimref
 
 * fire from clkgen's input buffer and fire driver cells
 * The clock starts high, so every operating point has the latch in reset, and falls once at 0.5 ns.
