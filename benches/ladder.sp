@@ -112,36 +112,36 @@ xdut vin vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 ibias avdd ibias 10u
 xbias ibias nbias avdd avss bias
 xtrimref ntrim vrefh vrefl avdd avss trimref
-xcc1 vhold t1 avss dvdd avss avss avss avss avss avss outpc1 outnc1 nbias ntrim avdd avss vrefh comparator
-xcc2 vhold t2 avss dvdd avss avss avss avss avss avss outpc2 outnc2 nbias ntrim avdd avss vrefh comparator
-xcc3 vhold t3 avss dvdd avss avss avss avss avss avss outpc3 outnc3 nbias ntrim avdd avss vrefh comparator
-xcc4 vhold t4 avss dvdd avss avss avss avss avss avss outpc4 outnc4 nbias ntrim avdd avss vrefh comparator
-xcc5 vhold t5 avss dvdd avss avss avss avss avss avss outpc5 outnc5 nbias ntrim avdd avss vrefh comparator
-xcc6 vhold t6 avss dvdd avss avss avss avss avss avss outpc6 outnc6 nbias ntrim avdd avss vrefh comparator
-xcc7 vhold t7 avss dvdd avss avss avss avss avss avss outpc7 outnc7 nbias ntrim avdd avss vrefh comparator
-xcc8 vhold t8 avss dvdd avss avss avss avss avss avss outpc8 outnc8 nbias ntrim avdd avss vrefh comparator
-xcc9 vhold t9 avss dvdd avss avss avss avss avss avss outpc9 outnc9 nbias ntrim avdd avss vrefh comparator
-xcc10 vhold t10 avss dvdd avss avss avss avss avss avss outpc10 outnc10 nbias ntrim avdd avss vrefh comparator
-xcc11 vhold t11 avss dvdd avss avss avss avss avss avss outpc11 outnc11 nbias ntrim avdd avss vrefh comparator
-xcc12 vhold t12 avss dvdd avss avss avss avss avss avss outpc12 outnc12 nbias ntrim avdd avss vrefh comparator
-xcc13 vhold t13 avss dvdd avss avss avss avss avss avss outpc13 outnc13 nbias ntrim avdd avss vrefh comparator
-xcc14 vhold t14 avss dvdd avss avss avss avss avss avss outpc14 outnc14 nbias ntrim avdd avss vrefh comparator
-xcc15 vhold t15 avss dvdd avss avss avss avss avss avss outpc15 outnc15 nbias ntrim avdd avss vrefh comparator
-xcf1 vhold f1 avss dvdd avss avss avss avss avss avss outpf1 outnf1 nbias ntrim avdd avss vrefh comparator
-xcf2 vhold f2 avss dvdd avss avss avss avss avss avss outpf2 outnf2 nbias ntrim avdd avss vrefh comparator
-xcf3 vhold f3 avss dvdd avss avss avss avss avss avss outpf3 outnf3 nbias ntrim avdd avss vrefh comparator
-xcf4 vhold f4 avss dvdd avss avss avss avss avss avss outpf4 outnf4 nbias ntrim avdd avss vrefh comparator
-xcf5 vhold f5 avss dvdd avss avss avss avss avss avss outpf5 outnf5 nbias ntrim avdd avss vrefh comparator
-xcf6 vhold f6 avss dvdd avss avss avss avss avss avss outpf6 outnf6 nbias ntrim avdd avss vrefh comparator
-xcf7 vhold f7 avss dvdd avss avss avss avss avss avss outpf7 outnf7 nbias ntrim avdd avss vrefh comparator
-xcf8 vhold f8 avss dvdd avss avss avss avss avss avss outpf8 outnf8 nbias ntrim avdd avss vrefh comparator
-xcf9 vhold f9 avss dvdd avss avss avss avss avss avss outpf9 outnf9 nbias ntrim avdd avss vrefh comparator
-xcf10 vhold f10 avss dvdd avss avss avss avss avss avss outpf10 outnf10 nbias ntrim avdd avss vrefh comparator
-xcf11 vhold f11 avss dvdd avss avss avss avss avss avss outpf11 outnf11 nbias ntrim avdd avss vrefh comparator
-xcf12 vhold f12 avss dvdd avss avss avss avss avss avss outpf12 outnf12 nbias ntrim avdd avss vrefh comparator
-xcf13 vhold f13 avss dvdd avss avss avss avss avss avss outpf13 outnf13 nbias ntrim avdd avss vrefh comparator
-xcf14 vhold f14 avss dvdd avss avss avss avss avss avss outpf14 outnf14 nbias ntrim avdd avss vrefh comparator
-xcf15 vhold f15 avss dvdd avss avss avss avss avss avss outpf15 outnf15 nbias ntrim avdd avss vrefh comparator
+xcc1 vhold t1 t1 avss dvdd avss avss avss avss avss avss outpc1 outnc1 nbias ntrim avdd avss vrefh comparator
+xcc2 vhold t2 t2 avss dvdd avss avss avss avss avss avss outpc2 outnc2 nbias ntrim avdd avss vrefh comparator
+xcc3 vhold t3 t3 avss dvdd avss avss avss avss avss avss outpc3 outnc3 nbias ntrim avdd avss vrefh comparator
+xcc4 vhold t4 t4 avss dvdd avss avss avss avss avss avss outpc4 outnc4 nbias ntrim avdd avss vrefh comparator
+xcc5 vhold t5 t5 avss dvdd avss avss avss avss avss avss outpc5 outnc5 nbias ntrim avdd avss vrefh comparator
+xcc6 vhold t6 t6 avss dvdd avss avss avss avss avss avss outpc6 outnc6 nbias ntrim avdd avss vrefh comparator
+xcc7 vhold t7 t7 avss dvdd avss avss avss avss avss avss outpc7 outnc7 nbias ntrim avdd avss vrefh comparator
+xcc8 vhold t8 t8 avss dvdd avss avss avss avss avss avss outpc8 outnc8 nbias ntrim avdd avss vrefh comparator
+xcc9 vhold t9 t9 avss dvdd avss avss avss avss avss avss outpc9 outnc9 nbias ntrim avdd avss vrefh comparator
+xcc10 vhold t10 t10 avss dvdd avss avss avss avss avss avss outpc10 outnc10 nbias ntrim avdd avss vrefh comparator
+xcc11 vhold t11 t11 avss dvdd avss avss avss avss avss avss outpc11 outnc11 nbias ntrim avdd avss vrefh comparator
+xcc12 vhold t12 t12 avss dvdd avss avss avss avss avss avss outpc12 outnc12 nbias ntrim avdd avss vrefh comparator
+xcc13 vhold t13 t13 avss dvdd avss avss avss avss avss avss outpc13 outnc13 nbias ntrim avdd avss vrefh comparator
+xcc14 vhold t14 t14 avss dvdd avss avss avss avss avss avss outpc14 outnc14 nbias ntrim avdd avss vrefh comparator
+xcc15 vhold t15 t15 avss dvdd avss avss avss avss avss avss outpc15 outnc15 nbias ntrim avdd avss vrefh comparator
+xcf1 vhold f1 f1 avss dvdd avss avss avss avss avss avss outpf1 outnf1 nbias ntrim avdd avss vrefh comparator
+xcf2 vhold f2 f2 avss dvdd avss avss avss avss avss avss outpf2 outnf2 nbias ntrim avdd avss vrefh comparator
+xcf3 vhold f3 f3 avss dvdd avss avss avss avss avss avss outpf3 outnf3 nbias ntrim avdd avss vrefh comparator
+xcf4 vhold f4 f4 avss dvdd avss avss avss avss avss avss outpf4 outnf4 nbias ntrim avdd avss vrefh comparator
+xcf5 vhold f5 f5 avss dvdd avss avss avss avss avss avss outpf5 outnf5 nbias ntrim avdd avss vrefh comparator
+xcf6 vhold f6 f6 avss dvdd avss avss avss avss avss avss outpf6 outnf6 nbias ntrim avdd avss vrefh comparator
+xcf7 vhold f7 f7 avss dvdd avss avss avss avss avss avss outpf7 outnf7 nbias ntrim avdd avss vrefh comparator
+xcf8 vhold f8 f8 avss dvdd avss avss avss avss avss avss outpf8 outnf8 nbias ntrim avdd avss vrefh comparator
+xcf9 vhold f9 f9 avss dvdd avss avss avss avss avss avss outpf9 outnf9 nbias ntrim avdd avss vrefh comparator
+xcf10 vhold f10 f10 avss dvdd avss avss avss avss avss avss outpf10 outnf10 nbias ntrim avdd avss vrefh comparator
+xcf11 vhold f11 f11 avss dvdd avss avss avss avss avss avss outpf11 outnf11 nbias ntrim avdd avss vrefh comparator
+xcf12 vhold f12 f12 avss dvdd avss avss avss avss avss avss outpf12 outnf12 nbias ntrim avdd avss vrefh comparator
+xcf13 vhold f13 f13 avss dvdd avss avss avss avss avss avss outpf13 outnf13 nbias ntrim avdd avss vrefh comparator
+xcf14 vhold f14 f14 avss dvdd avss avss avss avss avss avss outpf14 outnf14 nbias ntrim avdd avss vrefh comparator
+xcf15 vhold f15 f15 avss dvdd avss avss avss avss avss avss outpf15 outnf15 nbias ntrim avdd avss vrefh comparator
 
 * Test currents for the switch resistance. Each source loops 100 uA from a tap into the
 * string end and back through the closed switch, so the ladder itself carries none of it.

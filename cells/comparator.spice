@@ -1,14 +1,16 @@
 * Trimmed comparator: degenerated preamplifier into a StrongARM latch
 
-.subckt comparator vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh
+.subckt comparator vin ref cref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh
 
 * input switches
 * inp only drives a gate, so the width is set by the on-resistance near 1.15 V, where
-* neither half of the gate conducts well at 1.71 V.
+* neither half of the gate conducts well at 1.71 V. The calibration switches take their
+* input from cref, which the converter ties to the same tap as ref. The comp bench offsets
+* cref to read the offset in calibration mode.
 xsvn inp cal_b vin avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsvp inp cal vin vrefh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrn inp cal ref avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrp inp cal_b ref vrefh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrn inp cal cref avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrp inp cal_b cref vrefh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier pair
 * The bodies sit on the common node, so the pair sees no body effect as the input common mode
@@ -17,13 +19,15 @@ xm1 d1 inp s1 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xm2 d2 ref s2 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source degeneration
-* Sized near 1/gm of the pair: the resistor rises at ss_cold where gm is high and falls at
-* ff_hot where gm is low, so the trim step I_unit*(1/gm + Rs) holds over corners.
-* Each is drawn as two equal segments of l=9.75 in series, interleaved with the other side's.
-xrs1a s1 sd1 avss sky130_fd_pr__res_high_po_0p35 l=9.75
-xrs1b sd1 tail avss sky130_fd_pr__res_high_po_0p35 l=9.75
-xrs2a s2 sd2 avss sky130_fd_pr__res_high_po_0p35 l=9.75
-xrs2b sd2 tail avss sky130_fd_pr__res_high_po_0p35 l=9.75
+* Near half of 1/gm of the pair. The trim step I_unit*(1/gm + Rs) still holds over corners,
+* because the resistor rises at ss_cold where gm is high. At the full 1/gm the gain was
+* 2.9, and the latch offset, whose trip moves with the preamp's output common mode as the
+* tail current follows the input common mode, reached the input as 0.9 mV of drift.
+* Each is drawn as two equal segments of l=4.875 in series, interleaved with the other side's.
+xrs1a s1 sd1 avss sky130_fd_pr__res_high_po_0p35 l=4.875
+xrs1b sd1 tail avss sky130_fd_pr__res_high_po_0p35 l=4.875
+xrs2a s2 sd2 avss sky130_fd_pr__res_high_po_0p35 l=4.875
+xrs2b sd2 tail avss sky130_fd_pr__res_high_po_0p35 l=4.875
 
 * tail, 6 uA
 xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -49,12 +53,18 @@ xrlb2c rl2b d2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
 xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* trim sinks, binary weighted from one unit geometry
-xmu0 u0 ntrim avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmu1 u1 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmu2 u2 ntrim avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=20 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xmu3 u3 ntrim avss avss sky130_fd_pr__nfet_01v8 w=6.72 l=20 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xmuh uh ntrim avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* trim sinks, binary weighted as parallel copies of one unit
+* Sinks of different widths do not scale: the narrow-width effect left a w=0.84 unit at 0.7
+* of a w=6.72 sink's current per um, so the step across the 7 to 8 carry was two units.
+* mult= with m= gives the copies their own mismatch, one draw scaled by 1/sqrt(mult).
+* A w=1.45 unit gives a step of 1.1 to 1.25 mV with the degeneration above.
+xmu0 u0 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 m=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xmu1 u1 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 m=2 mult=2 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xmu2 u2 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 m=4 mult=4 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xmu3 u3 ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 m=8 mult=8 ad=0.42 as=0.42 pd=3.48 ps=3.48
+* The half unit is two units in series, which halves the current for any width offset.
+xmuh uh ntrim uhs avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xmuhs uhs ntrim avss avss sky130_fd_pr__nfet_01v8 w=1.45 l=20 ad=0.42 as=0.42 pd=3.48 ps=3.48
 
 * trim enables
 xme0 tsum trim0 u0 avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,7 +82,7 @@ xmsp tap1 trim4 tsum avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * latch input and clock
 * The latch input pair and the cross-coupled devices are long enough that their mismatch,
-* divided by a preamp gain near 3, stays a few mV at the input.
+* divided by a preamp gain near 4, stays a few mV at the input.
 xmlt lt fire avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml1 x1 d1 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml2 x2 d2 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

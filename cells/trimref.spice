@@ -28,9 +28,9 @@ xmb b a avss avss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps
 * source, so it draws nothing that matters.
 xms g x a avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* mirror up by 3.175 into the gate line
+* mirror up by 2.92 into the gate line
 xpd b b avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=50.8 l=4 ad=14.73 as=14.73 pd=102.18 ps=102.18
+xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=46.72 l=4 ad=13.55 as=13.55 pd=94.02 ps=94.02
 
 * gate line diode
 * l=2 at about 1 uA/um, as the bias diode. The l=20 sinks then draw relatively more at ss than

@@ -40,12 +40,12 @@ def core():
     ]
     for k in COARSE:
         word = k - 1
-        lines.append(f"xcoarse{k} vhold t{k} cal_int cal_int_b fire_c {trim_pins(word)} "
+        lines.append(f"xcoarse{k} vhold t{k} t{k} cal_int cal_int_b fire_c {trim_pins(word)} "
                      f"outp_c{k} outn_c{k} nbias ntrim avdd avss vrefh comparator")
     lines += ["", "* fine comparators, raw bit 14+j for tap f_j"]
     for j in FINE:
         word = 14 + j
-        lines.append(f"xfine{j} vhold f{j} cal_int cal_int_b fire_f {trim_pins(word)} "
+        lines.append(f"xfine{j} vhold f{j} f{j} cal_int cal_int_b fire_f {trim_pins(word)} "
                      f"outp_f{j} outn_f{j} nbias ntrim avdd avss vrefh comparator")
     lines += [
         "",

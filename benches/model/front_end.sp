@@ -115,36 +115,36 @@ xladder vin vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 ibias avdd ibias 10u
 xbias ibias nbias avdd avss bias
 xtrimref ntrim vrefh vrefl avdd avss trimref
-xcoarse1 vhold t1 avss dvdd fire_c avss avss avss avss avss outp_c1 outn_c1 nbias ntrim avdd avss vrefh comparator
-xcoarse2 vhold t2 avss dvdd fire_c avss avss avss avss avss outp_c2 outn_c2 nbias ntrim avdd avss vrefh comparator
-xcoarse3 vhold t3 avss dvdd fire_c avss avss avss avss avss outp_c3 outn_c3 nbias ntrim avdd avss vrefh comparator
-xcoarse4 vhold t4 avss dvdd fire_c avss avss avss avss avss outp_c4 outn_c4 nbias ntrim avdd avss vrefh comparator
-xcoarse5 vhold t5 avss dvdd fire_c avss avss avss avss avss outp_c5 outn_c5 nbias ntrim avdd avss vrefh comparator
-xcoarse6 vhold t6 avss dvdd fire_c avss avss avss avss avss outp_c6 outn_c6 nbias ntrim avdd avss vrefh comparator
-xcoarse7 vhold t7 avss dvdd fire_c avss avss avss avss avss outp_c7 outn_c7 nbias ntrim avdd avss vrefh comparator
-xcoarse8 vhold t8 avss dvdd fire_c avss avss avss avss avss outp_c8 outn_c8 nbias ntrim avdd avss vrefh comparator
-xcoarse9 vhold t9 avss dvdd fire_c avss avss avss avss avss outp_c9 outn_c9 nbias ntrim avdd avss vrefh comparator
-xcoarse10 vhold t10 avss dvdd fire_c avss avss avss avss avss outp_c10 outn_c10 nbias ntrim avdd avss vrefh comparator
-xcoarse11 vhold t11 avss dvdd fire_c avss avss avss avss avss outp_c11 outn_c11 nbias ntrim avdd avss vrefh comparator
-xcoarse12 vhold t12 avss dvdd fire_c avss avss avss avss avss outp_c12 outn_c12 nbias ntrim avdd avss vrefh comparator
-xcoarse13 vhold t13 avss dvdd fire_c avss avss avss avss avss outp_c13 outn_c13 nbias ntrim avdd avss vrefh comparator
-xcoarse14 vhold t14 avss dvdd fire_c avss avss avss avss avss outp_c14 outn_c14 nbias ntrim avdd avss vrefh comparator
-xcoarse15 vhold t15 avss dvdd fire_c avss avss avss avss avss outp_c15 outn_c15 nbias ntrim avdd avss vrefh comparator
-xfine1 vhold f1 avss dvdd fire_f avss avss avss avss avss outp_f1 outn_f1 nbias ntrim avdd avss vrefh comparator
-xfine2 vhold f2 avss dvdd fire_f avss avss avss avss avss outp_f2 outn_f2 nbias ntrim avdd avss vrefh comparator
-xfine3 vhold f3 avss dvdd fire_f avss avss avss avss avss outp_f3 outn_f3 nbias ntrim avdd avss vrefh comparator
-xfine4 vhold f4 avss dvdd fire_f avss avss avss avss avss outp_f4 outn_f4 nbias ntrim avdd avss vrefh comparator
-xfine5 vhold f5 avss dvdd fire_f avss avss avss avss avss outp_f5 outn_f5 nbias ntrim avdd avss vrefh comparator
-xfine6 vhold f6 avss dvdd fire_f avss avss avss avss avss outp_f6 outn_f6 nbias ntrim avdd avss vrefh comparator
-xfine7 vhold f7 avss dvdd fire_f avss avss avss avss avss outp_f7 outn_f7 nbias ntrim avdd avss vrefh comparator
-xfine8 vhold f8 avss dvdd fire_f avss avss avss avss avss outp_f8 outn_f8 nbias ntrim avdd avss vrefh comparator
-xfine9 vhold f9 avss dvdd fire_f avss avss avss avss avss outp_f9 outn_f9 nbias ntrim avdd avss vrefh comparator
-xfine10 vhold f10 avss dvdd fire_f avss avss avss avss avss outp_f10 outn_f10 nbias ntrim avdd avss vrefh comparator
-xfine11 vhold f11 avss dvdd fire_f avss avss avss avss avss outp_f11 outn_f11 nbias ntrim avdd avss vrefh comparator
-xfine12 vhold f12 avss dvdd fire_f avss avss avss avss avss outp_f12 outn_f12 nbias ntrim avdd avss vrefh comparator
-xfine13 vhold f13 avss dvdd fire_f avss avss avss avss avss outp_f13 outn_f13 nbias ntrim avdd avss vrefh comparator
-xfine14 vhold f14 avss dvdd fire_f avss avss avss avss avss outp_f14 outn_f14 nbias ntrim avdd avss vrefh comparator
-xfine15 vhold f15 avss dvdd fire_f avss avss avss avss avss outp_f15 outn_f15 nbias ntrim avdd avss vrefh comparator
+xcoarse1 vhold t1 t1 avss dvdd fire_c avss avss avss avss avss outp_c1 outn_c1 nbias ntrim avdd avss vrefh comparator
+xcoarse2 vhold t2 t2 avss dvdd fire_c avss avss avss avss avss outp_c2 outn_c2 nbias ntrim avdd avss vrefh comparator
+xcoarse3 vhold t3 t3 avss dvdd fire_c avss avss avss avss avss outp_c3 outn_c3 nbias ntrim avdd avss vrefh comparator
+xcoarse4 vhold t4 t4 avss dvdd fire_c avss avss avss avss avss outp_c4 outn_c4 nbias ntrim avdd avss vrefh comparator
+xcoarse5 vhold t5 t5 avss dvdd fire_c avss avss avss avss avss outp_c5 outn_c5 nbias ntrim avdd avss vrefh comparator
+xcoarse6 vhold t6 t6 avss dvdd fire_c avss avss avss avss avss outp_c6 outn_c6 nbias ntrim avdd avss vrefh comparator
+xcoarse7 vhold t7 t7 avss dvdd fire_c avss avss avss avss avss outp_c7 outn_c7 nbias ntrim avdd avss vrefh comparator
+xcoarse8 vhold t8 t8 avss dvdd fire_c avss avss avss avss avss outp_c8 outn_c8 nbias ntrim avdd avss vrefh comparator
+xcoarse9 vhold t9 t9 avss dvdd fire_c avss avss avss avss avss outp_c9 outn_c9 nbias ntrim avdd avss vrefh comparator
+xcoarse10 vhold t10 t10 avss dvdd fire_c avss avss avss avss avss outp_c10 outn_c10 nbias ntrim avdd avss vrefh comparator
+xcoarse11 vhold t11 t11 avss dvdd fire_c avss avss avss avss avss outp_c11 outn_c11 nbias ntrim avdd avss vrefh comparator
+xcoarse12 vhold t12 t12 avss dvdd fire_c avss avss avss avss avss outp_c12 outn_c12 nbias ntrim avdd avss vrefh comparator
+xcoarse13 vhold t13 t13 avss dvdd fire_c avss avss avss avss avss outp_c13 outn_c13 nbias ntrim avdd avss vrefh comparator
+xcoarse14 vhold t14 t14 avss dvdd fire_c avss avss avss avss avss outp_c14 outn_c14 nbias ntrim avdd avss vrefh comparator
+xcoarse15 vhold t15 t15 avss dvdd fire_c avss avss avss avss avss outp_c15 outn_c15 nbias ntrim avdd avss vrefh comparator
+xfine1 vhold f1 f1 avss dvdd fire_f avss avss avss avss avss outp_f1 outn_f1 nbias ntrim avdd avss vrefh comparator
+xfine2 vhold f2 f2 avss dvdd fire_f avss avss avss avss avss outp_f2 outn_f2 nbias ntrim avdd avss vrefh comparator
+xfine3 vhold f3 f3 avss dvdd fire_f avss avss avss avss avss outp_f3 outn_f3 nbias ntrim avdd avss vrefh comparator
+xfine4 vhold f4 f4 avss dvdd fire_f avss avss avss avss avss outp_f4 outn_f4 nbias ntrim avdd avss vrefh comparator
+xfine5 vhold f5 f5 avss dvdd fire_f avss avss avss avss avss outp_f5 outn_f5 nbias ntrim avdd avss vrefh comparator
+xfine6 vhold f6 f6 avss dvdd fire_f avss avss avss avss avss outp_f6 outn_f6 nbias ntrim avdd avss vrefh comparator
+xfine7 vhold f7 f7 avss dvdd fire_f avss avss avss avss avss outp_f7 outn_f7 nbias ntrim avdd avss vrefh comparator
+xfine8 vhold f8 f8 avss dvdd fire_f avss avss avss avss avss outp_f8 outn_f8 nbias ntrim avdd avss vrefh comparator
+xfine9 vhold f9 f9 avss dvdd fire_f avss avss avss avss avss outp_f9 outn_f9 nbias ntrim avdd avss vrefh comparator
+xfine10 vhold f10 f10 avss dvdd fire_f avss avss avss avss avss outp_f10 outn_f10 nbias ntrim avdd avss vrefh comparator
+xfine11 vhold f11 f11 avss dvdd fire_f avss avss avss avss avss outp_f11 outn_f11 nbias ntrim avdd avss vrefh comparator
+xfine12 vhold f12 f12 avss dvdd fire_f avss avss avss avss avss outp_f12 outn_f12 nbias ntrim avdd avss vrefh comparator
+xfine13 vhold f13 f13 avss dvdd fire_f avss avss avss avss avss outp_f13 outn_f13 nbias ntrim avdd avss vrefh comparator
+xfine14 vhold f14 f14 avss dvdd fire_f avss avss avss avss avss outp_f14 outn_f14 nbias ntrim avdd avss vrefh comparator
+xfine15 vhold f15 f15 avss dvdd fire_f avss avss avss avss avss outp_f15 outn_f15 nbias ntrim avdd avss vrefh comparator
 
 * vhold wire past the thirty comparators, as in adc_core
 cw_vhold vhold avss 120f
