@@ -1,15 +1,15 @@
 comp bench: trim search with cal_seq, then offsets in conversion
 
-* At 1 MHz the wrapper first finds the offset at word 0 in calibration mode, moving cref
-* against ref with an input DAC of 25 uV steps, and then cal_seq runs. From 45 us the clock
-* is 5 MHz and the wrapper finds seven offsets in conversion (found word at 1.15, 0.75 and
-* 1.55 V, then words +0, -0, +15, -15 at 1.15 V) with the same DAC on vin. Each offset is
+* The clock is 1 MHz throughout, as in the converter. The wrapper first finds the offset at
+* word 0 in calibration mode, moving cref against ref with an input DAC of 25 uV steps, and
+* then cal_seq runs. The wrapper then finds seven offsets in conversion (found word at 1.15,
+* 0.75 and 1.55 V, then words +0, -0, +15, -15 at 1.15 V) with the same DAC on vin. At a 5 MHz
+* conversion clock the offsets moved by up to 0.4 mV against those at 1 MHz, so the bench
+* no longer speeds up after calibration. Each offset is
 * read as the input (cref in calibration, vhold in conversion) minus ref just before the
 * strobe that follows its search. Two more phases hold the found word with the input
 * 0.78 mV above and below the trip point found at 1.15 V, for the decision time and the
 * preamplifier gain.
-
-.param tsw=45u
 
 * supplies and references
 vavdd avdd_s 0 {vdd}
@@ -25,12 +25,10 @@ ibias avdd ibias 10u
 xbias ibias nbias avdd 0 bias
 xtrimref ntrim vrefh vrefl avdd 0 trimref
 
-* clock, 1 MHz then 5 MHz, and fire from clkgen's input buffer and fire driver cells
+* clock, and fire from clkgen's input buffer and fire driver cells
 * The fire edge comes out of transistors, as in the converter, and not from a source
 * breakpoint. The whole clkgen made a run ten times longer (doc/simulation_cost.rst).
-* 45 pulses at 1 MHz in series with the 5 MHz clock that starts at tsw
-vck1 ck1 0 pulse(0 {dvdd} 0 1n 1n 499n 1u 45)
-vck2 clk_s ck1 pulse(0 {dvdd} {tsw} 1n 1n 99n 200n)
+vck clk_s 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
 rck clk_s clk 50
 xckbuf clk 0 0 dvdd dvdd ck sky130_fd_sc_hd__buf_2
 xfiredrv ck 0 0 dvdd dvdd fire_c sky130_fd_sc_hd__inv_4
@@ -81,7 +79,7 @@ xrst outp raw 0 0 dvdd dvdd qb sky130_fd_sc_hd__nand2_1
 .control
 set num_threads=1
 save dvdd vhold ref cref raw strobe fire_c clk trim0 trim1 trim2 trim3 trim4 cal done outp outn xdut.d1 xdut.d2 i(vcomp)
-tran 2n 77u
+tran 2n 183u
 let dif = v(vhold) - v(ref)
 let dif_cal = v(cref) - v(ref)
 meas tran ts1 when v(strobe)=0.5 rise=1
@@ -124,14 +122,14 @@ let vswing = 0.8*vhigh
 let spread = abs(v(outp) - v(outn))
 let amp = v(xdut.d2) - v(xdut.d1)
 meas tran ts9 when v(strobe)=0.5 rise=9
-let tw9 = ts9 - 150n
+let tw9 = ts9 - 600n
 meas tran tf9 when v(fire_c)=$&vhalf rise=1 td=$&tw9
 meas tran tq9 when spread=$&vswing rise=1 td=$&tf9
 let tp9 = tf9 - 2n
 meas tran in9 find dif at=$&tp9
 meas tran amp9 find amp at=$&tp9
 meas tran ts10 when v(strobe)=0.5 rise=10
-let tw10 = ts10 - 150n
+let tw10 = ts10 - 600n
 meas tran tf10 when v(fire_c)=$&vhalf rise=1 td=$&tw10
 meas tran tq10 when spread=$&vswing rise=1 td=$&tf10
 let tp10 = tf10 - 2n

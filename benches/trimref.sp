@@ -2,7 +2,7 @@ trimref bench: start-up from zero supplies, then the reference's currents and he
 
 * Supplies and references rise from zero in 100 ns, as in the adc bench. ntrim carries the
 * gates of the thirty comparators' trim sinks, drawn as one l=20 device of their total width
-* (30 x 13.1 um) with its drain on a supply of its own.
+* (30 x 17 units of w=1.45) with its drain on a supply of its own.
 .param ramp=100n
 
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
@@ -13,10 +13,10 @@ vrl vrefl 0 pwl(0 0 {ramp} {vrefl})
 xdut ntrim vrefh vrefl avdd 0 trimref
 
 * the sinks of thirty comparators
-xsink1 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=98.25 l=20 ad=28.5 as=28.5 pd=197.08 ps=197.08
-xsink2 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=98.25 l=20 ad=28.5 as=28.5 pd=197.08 ps=197.08
-xsink3 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=98.25 l=20 ad=28.5 as=28.5 pd=197.08 ps=197.08
-xsink4 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=98.25 l=20 ad=28.5 as=28.5 pd=197.08 ps=197.08
+xsink1 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=184.875 l=20 ad=53.61 as=53.61 pd=370.33 ps=370.33
+xsink2 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=184.875 l=20 ad=53.61 as=53.61 pd=370.33 ps=370.33
+xsink3 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=184.875 l=20 ad=53.61 as=53.61 pd=370.33 ps=370.33
+xsink4 sinks ntrim 0 0 sky130_fd_pr__nfet_01v8 w=184.875 l=20 ad=53.61 as=53.61 pd=370.33 ps=370.33
 
 .control
 set num_threads=1
@@ -41,7 +41,7 @@ let iref_ua = -iref*1e6
 let vrefl_ua = -ilow*1e6
 let avdd_ua = -ianalog*1e6
 let block_ua = iref_ua + vrefl_ua + avdd_ua
-let unit_na = -isinks*1e9*0.84/393
+let unit_na = -isinks*1e9*1.45/739.5
 let x_err_mv = (vx - vlow)*1000
 let p2_vsd = vx - va
 echo "settle_us = $&settle_us"

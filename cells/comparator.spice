@@ -19,10 +19,10 @@ xm1 d1 inp s1 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xm2 d2 ref s2 tail sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source degeneration
-* Near half of 1/gm of the pair. The trim step I_unit*(1/gm + Rs) still holds over corners,
-* because the resistor rises at ss_cold where gm is high. At the full 1/gm the gain was
-* 2.9, and the latch offset, whose trip moves with the preamp's output common mode as the
-* tail current follows the input common mode, reached the input as 0.9 mV of drift.
+* Near half of 1/gm of the pair, for a gain near 4. The trim step is I_unit*(1/gm + Rs), and
+* the unit is set across res_high_po in the trim reference, so the Rs part holds over the res
+* corners while the 1/gm part still grows with temperature. At the full 1/gm the gain was 2.9
+* and the latch offset reached the input as 0.9 mV of drift over the common mode.
 * Each is drawn as two equal segments of l=4.875 in series, interleaved with the other side's.
 xrs1a s1 sd1 avss sky130_fd_pr__res_high_po_0p35 l=4.875
 xrs1b sd1 tail avss sky130_fd_pr__res_high_po_0p35 l=4.875
@@ -30,7 +30,9 @@ xrs2a s2 sd2 avss sky130_fd_pr__res_high_po_0p35 l=4.875
 xrs2b sd2 tail avss sky130_fd_pr__res_high_po_0p35 l=4.875
 
 * tail, 6 uA
-xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* l=8 because the tail node follows the input common mode. At l=2 the current moved enough
+* from 0.75 to 1.55 V to shift the latch's trip by 0.55 mV at the input.
+xmt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads, 125 kOhm each, tapped a quarter of the way down
 * Trim current enters at the tap, so only RLa converts it; a unit can then be four times
