@@ -99,7 +99,7 @@ crossings-comp: all
 		--out build/signoff/crossings-comp
 
 crossings-blocks: all
-	signoff sim benches/crossings.toml ladder th logic --corner $(CROSSINGS) -j 3 \
+	signoff sim benches/crossings.toml ladder th logic trimref --corner $(CROSSINGS) -j 3 \
 		--out build/signoff/crossings-blocks
 
 # calibration at the adc bench's setting against the tight reference, words within one step

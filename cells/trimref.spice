@@ -28,13 +28,14 @@ xmb b a avss avss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps
 * source, so it draws nothing that matters.
 xms g x a avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* mirror up by 2.92 into the gate line
+* mirror into the gate line, 0.94 of the fold's current
 xpd b b avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=46.72 l=4 ad=13.55 as=13.55 pd=94.02 ps=94.02
+xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * gate line diode
-* l=2 at about 1 uA/um, as the bias diode. The l=20 sinks then draw relatively more at ss than
-* at ff, which offsets the ff-high ratio of the fold and the comparator's ss-low step.
-xmd ntrim ntrim avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Short on purpose. Its threshold rolls off more at ss than at ff, so the l=20 sinks draw
+* relatively more at ss and cold, which cancels the rise of the pair's 1/gm with temperature.
+* At l=2 the step still spread 1.29 times from ss_cold to ff_hot, at l=0.5 about 1.02 times.
+xmd ntrim ntrim avss avss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 .ends trimref

@@ -18,8 +18,8 @@ def label(net, x, y):
     top.shapes(layout.layer(*TEXT["m2"])).insert(db.DText(net, snap(x), snap(y)))
 
 
-# diode: two fingers of w=5, l=2, sources outside, drain in the middle
-w, l = 5.0, 2.0
+# diode: two fingers of w=20, l=8, sources outside, drain in the middle
+w, l = 20.0, 8.0
 xs1, xd, xs2 = 0.0, l + 0.4, 2 * l + 0.8
 rect("diff", xs1 - 0.145, 0.0, xs2 + 0.145, w)
 rect("nsdm", xs1 - 0.27, -0.125, xs2 + 0.27, w + 0.125)
@@ -41,7 +41,7 @@ rect("li", xd - 0.085, 0.0, xd + 0.085, yc + 0.165)
 head = 2.08
 xr = xs2 + 1.15
 yb = 0.08
-yt = yb + 2 * head + l
+yt = yb + 2 * head + 2.0
 rect("poly", xr - 0.175, yb, xr + 0.175, yt)
 rect("polyres", xr - 0.175, yb + head, xr + 0.175, yt - head)
 rect("npc", xr - 0.27, yb - 0.095, xr + 0.27, yt + 0.095)
@@ -53,7 +53,7 @@ for y1, y2 in ((yb + 0.08, yb + head), (yt - head, yt - 0.08)):
 rect("rpm", xr - 0.635, yb - 0.2, xr + 0.635, yt + 0.2)
 
 # p-tap ring on avss, 0.4 um clear of the diode's diffusion and 0.48 um of the resistor's poly
-ring = (xs1 - 0.96, -0.81, xr + 1.065, yt + 0.89)
+ring = (xs1 - 0.96, -0.81, xr + 1.065, max(yt, w + 1.24) + 0.89)
 width = 0.41
 for bx in ((ring[0], ring[1], ring[0] + width, ring[3]), (ring[2] - width, ring[1], ring[2], ring[3]),
            (ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3])):
