@@ -63,8 +63,8 @@ bvin vin_s 0 v = v(lvl) + (1 - v(cref_dac))*v(dac) + 0.78e-3*(v(up) - v(down))
 rvin vin_s vhold 500
 xch vhold 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 bref ref_s 0 v = v(lvl)
-* a coarse tap's Thevenin resistance
-rref ref_s ref 1.2k
+* the mid coarse tap's Thevenin resistance, the largest of the coarse taps
+rref ref_s ref 16k
 * The converter ties cref to ref's tap. This source is zero except in the first search,
 * where it carries the DAC.
 bcref cref ref v = v(cref_dac)*v(dac)
@@ -124,14 +124,14 @@ let amp = v(xdut.d2) - v(xdut.d1)
 meas tran ts9 when v(strobe)=0.5 rise=9
 let tw9 = ts9 - 600n
 meas tran tf9 when v(fire_c)=$&vhalf rise=1 td=$&tw9
-meas tran tq9 when spread=$&vswing rise=1 td=$&tf9
+meas tran dq9 trig v(fire_c) val=$&vhalf rise=1 td=$&tw9 targ spread val=$&vswing rise=1 td=$&tw9
 let tp9 = tf9 - 2n
 meas tran in9 find dif at=$&tp9
 meas tran amp9 find amp at=$&tp9
 meas tran ts10 when v(strobe)=0.5 rise=10
 let tw10 = ts10 - 600n
 meas tran tf10 when v(fire_c)=$&vhalf rise=1 td=$&tw10
-meas tran tq10 when spread=$&vswing rise=1 td=$&tf10
+meas tran dq10 trig v(fire_c) val=$&vhalf rise=1 td=$&tw10 targ spread val=$&vswing rise=1 td=$&tw10
 let tp10 = tf10 - 2n
 meas tran in10 find dif at=$&tp10
 meas tran amp10 find amp at=$&tp10
@@ -164,8 +164,8 @@ let high = (high12 + o3 + abs(high12 - o3))/2
 let low12 = (o1 + o2 - abs(o1 - o2))/2
 let low = (low12 + o3 - abs(low12 - o3))/2
 let cm_drift_mv = high - low
-let decide_up_ns = (tq9 - tf9)*1e9
-let decide_down_ns = (tq10 - tf10)*1e9
+let decide_up_ns = dq9*1e9
+let decide_down_ns = dq10*1e9
 let decide_ns = (decide_up_ns + decide_down_ns + abs(decide_up_ns - decide_down_ns))/2
 * d2 - d1 over vhold - ref, positive for a pair the right way round
 let preamp_gain = (amp9 - amp10)/(in9 - in10)

@@ -9,7 +9,7 @@ xrt vrefh x avss sky130_fd_pr__res_high_po_0p35 l=240
 
 * x held at vrefl
 * xp2 repeats the gate-source voltage of xp1 at the same current density, so x sits within
-* 10 mV of vrefl at every corner. lvt and wide for headroom: vrefl - |vgs| is only 0.11 V at
+* 11 mV of vrefl at every corner. lvt and wide for headroom: vrefl - |vgs| is only 0.11 V at
 * ss, -20 C, where xm1 still has to sink. l=2 keeps the two pfets' unequal drain voltages from
 * moving x.
 xp2 a g x x sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
@@ -28,14 +28,14 @@ xmb b a avss avss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps
 * source, so it draws nothing that matters.
 xms g x a avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* mirror into the gate line, 0.94 of the fold's current
+* mirror into the gate line, 3.75 times the fold's current
 xpd b b avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpm ntrim b avdd avdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * gate line diode
 * Short on purpose. Its threshold rolls off more at ss than at ff, so the l=20 sinks draw
 * relatively more at ss and cold, which cancels the rise of the pair's 1/gm with temperature.
 * At l=2 the step still spread 1.29 times from ss_cold to ff_hot, at l=0.5 about 1.02 times.
-xmd ntrim ntrim avss avss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xmd ntrim ntrim avss avss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=4 mult=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 .ends trimref
