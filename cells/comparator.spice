@@ -55,12 +55,6 @@ xrlb2c rl2b d2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
 xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* ref decoupling, 200 fF
-* The latch kicks ref through the pair's Cgd, while in conversion vin sits on the hold
-* capacitor. Calibration has both inputs on the tap and never saw that kick, so on a 16 kOhm
-* tap conversion read 0.25 mV more offset than calibration at ff_hot.
-xcr ref avss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
 * trim sinks, binary weighted as parallel copies of one unit
 * Sinks of different widths do not scale: the narrow-width effect left a w=0.84 unit at 0.7
 * of a w=6.72 sink's current per um, so the step across the 7 to 8 carry was two units.
