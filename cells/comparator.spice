@@ -48,12 +48,14 @@ xrlb2a tap2 rl2a avss sky130_fd_pr__res_high_po_0p35 l=30.5
 xrlb2b rl2a rl2b avss sky130_fd_pr__res_high_po_0p35 l=30.5
 xrlb2c rl2b d2 avss sky130_fd_pr__res_high_po_0p35 l=30.5
 
-* kickback shunts
+* kickback shunts, 100 fF per side
 * The latch fires a common-mode step into d1 and d2 that reaches inp and ref through the
-* pair's Cgd, and those two see different source resistances. 50 fF per side keeps the
-* step small, at the cost of a preamp pole near 10 ns.
-xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* pair's Cgd. In conversion inp sits on the hold capacitor and ref on a tap of up to 16 kOhm
+* (coarse) or 200 kOhm (fine), while calibration has both on the tap, so the step shows up
+* as an offset in conversion only. At 50 fF that was 0.25 mV on a 16 kOhm tap at ff_hot, at
+* 100 fF 0.1 mV at most. The preamp pole moves to about 13 ns.
+xcd1 d1 avss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcd2 d2 avss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * trim sinks, binary weighted as parallel copies of one unit
 * Sinks of different widths do not scale: the narrow-width effect left a w=0.84 unit at 0.7

@@ -342,3 +342,94 @@ Seven cases, with what the design now does about each:
      - none yet
      - Gate area falls from 2816 to 1779 um2, so area should not block.
      - Magic DRC and netgen LVS once the ladder is drawn
+
+Review of the comparator for margin
+-----------------------------------
+
+The comparator was changed for four reasons: the search saw another offset than conversion
+did, the offset moved with the input common mode, the trim step spread 1.41 times over the
+corners, and nothing measured when a decision was done. The changes are a calibration input
+of its own (cref), half the degeneration for a gain near 4, the tail and bias diode at l=8,
+trim sinks as copies of one w=1.45 unit, 100 fF kickback shunts, and a trim reference block
+(cells/trimref.spice) that sets the sinks' gate line from vrefh - vrefl across res_high_po.
+One reviewer who had no part in the change read the cells, the comp and trim reference
+benches, the rows and the designer's runs at commit d21c054, and ran the comp bench and
+decks of their own. Eleven cases, with what the design now does about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drawn comparator and bias diode no longer matched their schematics (cref, tail,
+       sinks), so LVS failed and no row of signoff/comp.toml ran on the extracted cell.
+     - fails CI
+     - Comparator redrawn, bias diode drawn at w=40, l=8.
+     - signoff/comp.toml DRC and LVS
+   * - With the diode of the trim reference at l=2, ss_cold sample 4 read 14.42 mV of
+       positive trim range (step 0.984 mV), and ff_hot sample 10 a step of 1.358 mV, so the
+       window had no room for the 0.53 mV (one sigma) between the two halves of the range.
+     - blocks trim_range_pos
+     - Diode at l=0.5 in four fingers, so the step holds within 2% from ss_cold to ff_hot
+       (doc/failures/comparator.rst).
+     - trim_step, trim_range_pos and trim_range_neg rows; comp bench at the crossings
+   * - The bench's ref had 1.2 kOhm behind it, but the mid coarse tap has 16 kOhm and a fine
+       tap about 200 kOhm. With 16 kOhm, ff_hot read 0.25 mV more offset in conversion than in
+       calibration.
+     - blocks cal_conv_offset
+     - Bench ref on 16 kOhm. 100 fF kickback shunts (were 50 fF). A 200 fF capacitor on ref
+       was tried and removed, because it held the fine taps 31 mV off at 440 ns.
+     - cal_conv_offset row
+   * - 20 fF of wiring on each latch node moved the decision at ss_cold sample 1 from 1.5 to
+       2.4 ns, over the 2.37 ns row, and the bench read the time in steps of 0.1 ns.
+     - risk to decide_time on the extracted cell
+     - The bench measures the interval with one trig/targ measurement. The row runs on the
+       extracted cell.
+     - decide_time row, extracted
+   * - Switching bit 3 of all thirty words at once kicks the shared gate line by 46 mV; the
+       unit current is 2.2% high 2 us later, which can leave a word at 7 instead of 8.
+     - erodes offset_residual, rare (an offset 4.4 sigma out)
+     - The reference now runs on 3.75 times the current, which lowers the line's
+       impedance. Not measured again.
+     - listed as ntrim_kick
+   * - The start-up bench held the sinks in saturation, but at power-up every word is 0 and
+       the sinks sit with their drains at 0 V, which slowed the start-up from 6.9 to 8.4 us.
+     - lighter load than in use
+     - Bench with the drains at 0 V.
+     - trimref_startup row
+   * - The node held at vrefl sits 9 to 11 mV above it at ss, against the 10 mV in the cell's
+       comment, which lowers the unit by 1.3%.
+     - none
+     - Comment corrected. The step at ss_cold includes it.
+     - trim_step row
+   * - The bench's unit current was read from a wide device and overstated a w=1.45 unit by
+       29%.
+     - none
+     - The bench reads one real unit.
+     - trimref bench unit_na
+   * - The bench holds its input 500 ns before each decision, but in the converter fire_c
+       comes 5 to 30 ns after the hold, when 44% of the hold step is still in the
+       preamplifier at ff (time constant 6.1 ns, now about twice that with the larger
+       shunts).
+     - erodes codes near a coarse tap
+     - Not changed. Codes 17 and 238 (1.5 LSB from a coarse tap) are in levels32.
+     - levels32; listed as coarse_preamp_settling
+   * - The tail has 0.17 V at 0.75 V common mode at ss_cold against a vdsat of 0.10 V, and
+       its current still moves 3 to 5% over the common-mode range.
+     - thin margin on cm_drift
+     - Not changed.
+     - cm_drift row
+   * - The crossed corners' reasons in signoff/frontend.toml still said they were the
+       worst corners for the step.
+     - none
+     - Reasons rewritten.
+     - signoff/frontend.toml
+
+The reviewer also found sound, with runs: the trim reference starts from every ramp order
+tried and from forced zero-current states; a 50 mVpp ripple on avdd moves the unit current
+by at most 0.23%; the m= and mult= copies give weights of exactly 2, 4 and 8 with a mismatch
+draw each scaled by the copies; the half unit is 0.46 to 0.48 of a unit; a 200 kOhm ref
+does not change the decision time.

@@ -57,3 +57,49 @@ Bench control-language traps
 ``b)``. The bench uses ``gt`` instead. ``compose v values $&a $&b`` read a negative
 second value as a subtraction and built one element, so the residual became the sum of the
 three offsets. The maximum is now formed as (a + b + abs(a - b))/2.
+
+Offsets read at a 5 MHz bench clock
+-----------------------------------
+
+To save time the comp bench once ran its conversion searches at 5 MHz after calibrating at
+1 MHz. At tt (schematic, samples 1 to 10, commit e12af19) the offset at word 0 then differed
+between calibration and conversion by up to 0.39 mV, and at 1 MHz in both modes by at most
+0.05 mV on the same samples. Something in the comparator does not settle within a 200 ns
+period. The converter runs both at 1 MHz, so the bench now does too, which makes a comp run
+about 2.5 times longer.
+
+Tail current following the input common mode
+--------------------------------------------
+
+With the tail at w=6, l=2 the offset at the found word moved by up to 0.55 mV between 0.75
+and 1.55 V of input common mode (tt sample 4, schematic). An ideal 6 uA tail in its place
+brought that sample to 0.15 mV, so the tail's output conductance was the cause: its drain
+follows the input common mode, the current changes, and the latch's trip moves with the
+preamplifier's output common mode. The tail and the bias diode are now l=8 (w=24 and w=40),
+and the worst drift over 30 samples is 0.25 mV.
+
+Trim step spread over corners
+-----------------------------
+
+The trim step is the unit current times 1/gm + Rs. With the unit set across res_high_po in
+the trim reference, the Rs part held, but 1/gm still rose with temperature, and with the gate
+line's diode at l=2 the step read 1.02 mV at ss_cold and 1.33 mV at ff_hot (nominal). With
+mismatch, one sample at ss_cold reached only 14.4 mV of positive range. The diode is now
+l=0.5: its threshold rolls off more at ss than at ff, so the l=20 sinks draw relatively more
+current where 1/gm is low. The step then reads 1.13, 1.13 and 1.15 mV at tt, ss_cold and
+ff_hot (nominal, commit fb7fbba, run n60 of the comp bench).
+
+The first short diode was a single w=2.5 finger on a fifth of today's current. It started
+up in 18 to 20 us once the bench held the sinks' drains at 0 V as at power-up, because the
+thirty comparators' sink gates are about 120 pF, and its own mismatch moved every
+comparator's step together by about 6%. Four such fingers on 3.75 times the fold's current
+settle in 5.5 to 6.5 us. A single w=10 finger at the same current density lost most of the
+compensation (1.02 to 1.18 mV), because the narrow finger's width effect was part of it.
+
+Capacitor on ref
+----------------
+
+A 200 fF MIM on each comparator's ref took the kick of the latch off the tap, and the
+offset in conversion then matched calibration within 0.03 mV on 16 kOhm and 200 kOhm taps.
+It also put 3 pF on the floating fine string, whose taps then stood 31 mV from their levels
+440 ns after a segment change (ladder bench, tt). The capacitor was removed.
