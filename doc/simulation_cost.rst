@@ -211,7 +211,113 @@ net they took from the core loaded by its Liberty pin capacitance. That removed 
 (17% of the deck). The run was slower: it had not finished after 35.6 minutes of one thread,
 where the same deck at transistor level had finished in 26 minutes. We did not measure where
 the time went. The 52 bridge inputs switch at every conversion, and each crossing is an event
-the analog solver stops at, which is the likely cost. The blocks stay at transistor level.
+the analog solver stops at, which is the likely cost.
+
+The second try keeps the fine comparators' SR latches at transistor level (cells/fine_latch.spice)
+and moves only the fine encoder and the output register into the d_cosim instance, as the kit
+cells' functional Verilog in benches/cal_seq_cosim.sv. Each core net they read carries its Liberty
+pin capacitance at tt (``PIN_LOADS`` in tools/make_core.py). The deck loses 296 of its 2550
+MOSFETs, and the bridge takes six more inputs (raw22_n, c3 to c0 and reg_clk) beside the 32 of the
+sequencer. Clock phases, segment select, precharge, the cal lines and the coarse encoder drive
+analog blocks, so they stay at transistor level. The calibration phase was cut from 24 to 23
+cycles in the same commit, since done rises 21.76 cycles after reset release, so the locked run
+is now 75.7 us long.
+
+The cut for this change is the adc bench's own deck (``dowel.adcbench.deck``) for 8.7 us, with
+reset held low so that cal stays low and every trim word stays 0, and the first seven levels of
+the locked run converted from the first clock cycle. Both decks ran at tt on the configuration's
+setting, the reference from commit a3283cd and the change from commit 7c98e24. Each pair was
+started together, two runs of ours beside eight to ten other runs on the 8 cores. The codes
+(untrimmed, so not the converter's) and the 30 raw latch outputs at every decision matched bit
+for bit in both samples.
+
+.. list-table:: 8.7 us cut at tt, reset held, seven levels
+   :header-rows: 1
+
+   * - Deck
+     - Sample
+     - Accepted points
+     - Iterations
+     - Seconds
+     - ms an iteration
+     - Codes
+   * - transistor level (a3283cd)
+     - 1
+     - 4004
+     - 29371
+     - 400
+     - 13.6
+     - 0 254 18 238 36 221 52
+   * - encoder and register under d_cosim (7c98e24)
+     - 1
+     - 4086
+     - 29219
+     - 363
+     - 12.4
+     - same
+   * - transistor level (a3283cd)
+     - 2
+     - 4048
+     - 30034
+     - 370
+     - 12.3
+     - 0 254 17 237 34 219 51
+   * - encoder and register under d_cosim (7c98e24)
+     - 2
+     - 4158
+     - 30217
+     - 298
+     - 9.9
+     - same
+
+The points and iterations stay within 3%, and an iteration is 9% and 20% cheaper. The locked
+run of commit 7c98e24 (``signoff sim signoff/adc.toml adc --corner tt --samples 2 -j 2``, both
+samples at once beside eight to fourteen other runs on the 8 cores) met every row it measures:
+levels32 0 LSB, ripple16 1 LSB, cal_cycles 21.76, power 0.404 mW and model_agreement 0 LSB in
+both samples. It took these phases:
+
+.. list-table:: Locked run of 7c98e24 at tt, samples 1 and 2
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Points
+     - Iterations
+     - Minutes
+   * - power-up, reset and calibration
+     - 27
+     - 12162, 12206
+     - 85695, 86351
+     - 18.9, 20.0
+   * - 32 levels
+     - 32
+     - 15533, 15504
+     - 106260, 106172
+     - 23.7, 24.9
+   * - 16 levels under ripple
+     - 16.7
+     - 14495, 14534
+     - 74153, 74408
+     - 15.9, 16.6
+   * - whole run
+     - 75.7
+     - 42190, 42244
+     - 266108, 266931
+     - 58.5, 61.4
+
+The two runs took 57.7 and 60.6 CPU-minutes (run_cpu_minutes) and 1.69 GB. That is 13.2 ms an
+iteration, no cheaper than the transistor-level cut on the same machine the same day (2026-12-24), and above
+the 46.7 to 54.3 CPU-minutes of the earlier CI runs. No transistor-level run was started beside
+it, so the whole run does not show a gain, and the 25 CPU-minutes a run that CI needs are
+still far off. The power row no longer counts the internal power of the encoder and the eight
+flip-flops, only the charge into their input pins. The largest internal energy in the kit's
+Liberty tables is 0.28 pJ an edge for both dfxtp_1 and mux4_1, which bounds what is left out
+at about 10 uW at 1 MS/s, against 0.404 mW in all and 0.0043 mW measured on dvdd.
+
+The change was not adopted. Its gain on the cut is within what the shared machine moves a run
+by, the whole run shows none, and the power row would lose part of what it measures. The
+encoder and the output register stay at transistor level, and the locked run keeps its 24
+calibration cycles.
 
 Ripple source
 -------------
