@@ -29,7 +29,7 @@ build/cosim/comp_seq.vvp: rtl/cal_seq.sv benches/comp_seq.sv
 
 core: cells/adc_core.spice
 
-layout: build/gds/comparator.gds build/gds/bias.gds
+layout: build/gds/comparator.gds build/gds/bias.gds build/gds/trimref.gds
 
 build/gds/%.gds: layout/%.py layout/shapes.py
 	mkdir -p $(dir $@)
