@@ -4,7 +4,7 @@
 Usage: python3 layout/comparator.py build/gds/comparator.gds
 
 The cell is built in rows, bottom to top: the resistors, the input pair with the tail, the trim
-array with its enables, the NMOS of the latch, buffers and input switches, then their PMOS.
+array, the NMOS of the latch, buffers, input switches and trim enables, then the PMOS.
 Each row is wired through the channel above it: metal-1 stubs rise from the terminals to one
 metal-2 track a net, and nets that meet in more than one channel run on metal-3 verticals.
 The resistor row also reaches down into a channel of its own below it.
@@ -16,14 +16,14 @@ import klayout.db as db
 
 from shapes import TEXT, contact_column, cuts, layout, rect, ring_side, snap, start, via1, via2, via3
 
-PORTS = "vin ref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh".split()
+PORTS = "vin ref cref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh".split()
 # nets of the two latch halves, outermost first, and the net on the mirror axis
 PAIRS = [("outp", "outn"), ("ba", "bb"), ("la", "lb"), ("x1", "x2"), ("d1", "d2")]
 CENTRE = ["fire", "lt"]
 # The inputs' verticals run at the left edge, beside the avss spine and apart from each other.
 # A femtofarad from a buffer output to inp moves vhold by 0.2 mV when fifteen comparators
 # decide together, and on a fine tap of some 200 kOhm such a kick moves the threshold.
-INPUTS = ["inp", "ref"]
+INPUTS = ["inp", "cref"]
 TRACK = 0.55        # pitch of the metal-2 tracks in a channel
 M3_PITCH = 0.8      # pitch of the metal-3 verticals
 X0 = 3.0            # left edge of the rows; the avss spine lies left of it
@@ -166,12 +166,12 @@ ROW = {}
 y = 0.0
 
 # channel under the resistors
-c0_nets = ["avss", "tap1", "m1b", "tap2", "m2b", "n1", "n2"]
+c0_nets = ["avss", "tap1", "m1b", "tap2", "m2b", "sd1", "sd2"]
 y_r = open_channel(y, c0_nets, below=True) + 0.3
 
 # resistors: eight load segments of l=30.5, interdigitated so that each side's four segments
 # and its tap segment share a centroid (A B B A B A A B, side 1 = A), dummies at the ends; the
-# degeneration in segments of l=9.75, A B B A, dummies at the ends.
+# degeneration in segments of l=4.875, A B B A, dummies at the ends.
 x_load = X0 + 7.0
 load = [("avss", "avss"),
         ("m1a", "tap1"), ("d2", "m2b"), ("m2a", "m2b"), ("avdd", "tap1"),
@@ -179,8 +179,8 @@ load = [("avss", "avss"),
         ("avss", "avss")]
 xs_load, yt_load = resistor_array(x_load, y_r, 30.5, load)
 x_deg = xs_load[-1] + 3.0
-degeneration = [("avss", "avss"), ("s1", "n1"), ("s2", "n2"), ("tail", "n2"), ("tail", "n1"), ("avss", "avss")]
-xs_deg, yt_deg = resistor_array(x_deg, y_r, 9.75, degeneration)
+degeneration = [("avss", "avss"), ("s1", "sd1"), ("s2", "sd2"), ("tail", "sd2"), ("tail", "sd1"), ("avss", "avss")]
+xs_deg, yt_deg = resistor_array(x_deg, y_r, 4.875, degeneration)
 x_right = xs_deg[-1] + 1.0
 
 # kickback shunts: 5 x 5 um MIM capacitors over the load array, bottom plates on avss reaching
@@ -269,36 +269,51 @@ rect("m1", xr - 0.13, nt[3] - 0.35, xr + 0.13, nt[3] - 0.06)
 stubs.append([None, "avdd", xr, nt[3] - 0.2])
 top_a = max(top_a, dn_y2 + 0.5)
 x_right = max(x_right, dn_x2 + 0.5)
-y = open_channel(top_a + 0.3, row_nets())
+# cref gets a track here too, so that its pin sits beside ref's
+y = open_channel(top_a + 0.3, row_nets() + ["cref"])
+extra["cref"] = [channels[-1]["tracks"]["cref"]]
 bind(2)
 
-# ---- row B: the trim sinks in one array of vertical columns under one gate (l=20), the
-# units of a sink that sit together forming one channel: D u3 u2 u1 u0 uh u1 u2 u3 D
+# ---- row B: the trim sinks in one array of vertical columns under one gate (l=20), one
+# column a unit, each with its own diffusion, mirrored about the centre: D u3 u3 u3 u3 u2 u2 u1
+# uh u0 uhs u1 u2 u2 u3 u3 u3 u3 D. Each column is (top, bottom) net; avss at the bottom goes to
+# the rail.
 ROW["rail"] = y + 0.4
 yb = y + 1.2
 sd = 0.33
-columns = [("dummy", 0.84), ("u3", 3.36), ("u2", 1.68), ("u1", 0.84), ("u0", 0.84), ("uh", 0.5),
-           ("u1", 0.84), ("u2", 1.68), ("u3", 3.36), ("dummy", 0.84)]
+UNIT = 1.45
+half = [("u3", "avss")] * 4 + [("u2", "avss")] * 2 + [("u1", "avss")]
+# xmuh and xmuhs flank u0 and meet at their lower ends on metal 2, so xmuhs runs upwards into avss
+columns = ([("dummy", "dummy")] + half + [("uh", "uhs"), ("u0", "avss"), ("avss", "uhs")]
+           + half[::-1] + [("dummy", "dummy")])
 gap = 0.45
 xc = X0 + 1.8
 col_x = []
-for net, w in columns:
-    col_x.append((xc, xc + w, net))
-    xc += w + gap
+for net_top, net_bottom in columns:
+    col_x.append((xc, xc + UNIT, net_top, net_bottom))
+    xc += UNIT + gap
 xa, xb = col_x[0][0], col_x[-1][1]
 yt = yb + 2 * sd + 20.0
-for x1, x2, net in col_x:
+series = []
+for x1, x2, net_top, net_bottom in col_x:
     rect("diff", x1, yb, x2, yt)
     xm = (x1 + x2) / 2
     for ya, yz in ((yb + 0.06, yb + 0.23), (yt - 0.23, yt - 0.06)):
         cuts("licon", x1 + 0.14, ya, x2 - 0.14, yz, 0.17, 0.17)
         rect("li", x1 + 0.04, ya, x2 - 0.04, yz)
-    if net != "dummy":
-        rect("mcon", xm - 0.085, yb + 0.06, xm + 0.085, yb + 0.23)
+    if net_top == "dummy":
+        continue
+    rect("mcon", xm - 0.085, yb + 0.06, xm + 0.085, yb + 0.23)
+    if net_bottom == "avss":
         rect("m1", xm - 0.13, ROW["rail"], xm + 0.13, yb + 0.29)
-        rect("mcon", xm - 0.085, yt - 0.23, xm + 0.085, yt - 0.06)
-        rect("m1", xm - 0.13, yt - 0.29, xm + 0.13, yt)
-        stubs.append([None, net, xm, yt - 0.1])
+    else:
+        rect("m1", xm - 0.13, yb, xm + 0.13, yb + 0.29)
+        via1(xm, yb + 0.145)
+        series.append(xm)
+    rect("mcon", xm - 0.085, yt - 0.23, xm + 0.085, yt - 0.06)
+    rect("m1", xm - 0.13, yt - 0.29, xm + 0.13, yt)
+    stubs.append([None, net_top, xm, yt - 0.1])
+rect("m2", min(series) - 0.16, yb - 0.015, max(series) + 0.16, yb + 0.305)
 rect("nsdm", xa - 0.125, yb - 0.125, xb + 0.125, yt + 0.125)
 rect("poly", xa - 0.9, yb + sd, xb + 0.9, yb + sd + 20.0)
 for xp, dummy in ((xa - 0.5, col_x[0]), (xb + 0.5, col_x[-1])):
@@ -311,14 +326,8 @@ xp = xb + 0.5
 rect("mcon", xp - 0.085, yt - 1.2, xp + 0.085, yt - 1.03)
 rect("m1", xp - 0.13, yt - 1.26, xp + 0.13, yt - 0.97)
 stubs.append([None, "ntrim", xp, yt - 1.1])
-# enables, the half unit's enable and the NMOS of the sign steering
-x = xb + 2.2
-for d, g, s in (("tsum", "trim3", "u3"), ("tsum", "trim2", "u2"), ("tsum", "trim1", "u1"), ("tsum", "trim0", "u0"),
-                ("tsum", "cal_b", "uh"), ("tap2", "trim4", "tsum")):
-    x1, x2, _ = mos("n", x, yb, 0.42, 0.15, d, g, s)
-    x = x2 + 0.75 + 0.645
-tap_strip(X0 - 2.0, x - 0.645, ROW["rail"], "avss", "p")
-x_right = max(x_right, x)
+tap_strip(X0 - 2.0, xb + 1.5, ROW["rail"], "avss", "p")
+x_right = max(x_right, xb + 1.5)
 y = open_channel(yt + 0.4, row_nets())
 bind(3)
 
@@ -329,8 +338,8 @@ def advance(devices):
     return sum(2 * (max(0.5, l / 2 + 0.2) + 0.145) + 0.75 for _, w, l, *_ in devices)
 
 
-switches_n = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "ref", False)]
-switches_p = [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False), ("xsrp", 2.0, 0.15, "inp", "cal_b", "ref", False)]
+switches_n = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "cref", False)]
+switches_p = [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False), ("xsrp", 2.0, 0.15, "inp", "cal_b", "cref", False)]
 latch_n = [("xmon1", 0.42, 0.15, "outp", "ba", "avss", False), ("xmbn1", 0.42, 0.15, "ba", "la", "avss", False),
            ("xmn1", 1.0, 0.5, "la", "lb", "x1", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
            ("xmlta", 0.5, 0.15, "lt", "fire", "avss", True)]
@@ -355,6 +364,11 @@ y0 = y + 1.0
 place_row("n", X0 + 1.5, y0, switches_n)
 x_latch = AXIS + 0.375 - advance(latch_n)
 x, top_d = place_row("n", x_latch, y0, latch_n + mirror(latch_n), down=("avss",))
+# the trim enables, the half unit's enable and the NMOS of the sign steering, clear of the latch
+enables = [("xme3", "tsum", "trim3", "u3"), ("xme2", "tsum", "trim2", "u2"), ("xme1", "tsum", "trim1", "u1"),
+           ("xme0", "tsum", "trim0", "u0"), ("xmeh", "tsum", "cal_b", "uh"), ("xmsn", "tap2", "trim4", "tsum")]
+x, top_enables = place_row("n", x + 1.0, y0, [(name, 0.42, 0.15, d, g, s, False) for name, d, g, s in enables])
+top_d = max(top_d, top_enables)
 tap_strip(X0 - 2.0, x, ROW["rail"], "avss", "p")
 x_right = max(x_right, x)
 y = open_channel(top_d + 0.3, row_nets(), mirrored=True)
@@ -489,6 +503,8 @@ for index, channel in enumerate(channels):
         if net in spine:
             xs.append(spine[net])
             via2(spine[net], yt)
+        if net == "ref":
+            xs.append(vertical["cref"])
         x1, x2 = min(xs), max(xs)
         if net in CENTRE:
             x1, x2 = min(x1, 2 * AXIS - x2), max(x2, 2 * AXIS - x1)
@@ -505,7 +521,7 @@ for net in PORTS:
     else:
         index, channel = next((n, c) for n, c in enumerate(channels) if net in c["tracks"])
         layer, yl = "m2", channel["tracks"][net]
-        x = min(x for ch, x, _ in places[net] if ch == index)
+        x = min(x for ch, x, _ in places[net] if ch == index) if net not in ("ref", "cref") else vertical["cref"]
     top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(net, snap(x), snap(yl)))
 
 layout.write(sys.argv[1])
