@@ -3,7 +3,7 @@
 
 Usage: python3 layout/comparator.py build/gds/comparator.gds
 
-The cell is built in rows, bottom to top: the resistors, the input pair with the tail, the trim
+The cell is built in rows, bottom to top: the resistors with the tail, the input pair, the trim
 array, the NMOS of the latch, buffers, input switches and trim enables, then the PMOS.
 Each row is wired through the channel above it: metal-1 stubs rise from the terminals to one
 metal-2 track a net, and nets that meet in more than one channel run on metal-3 verticals.
@@ -181,7 +181,19 @@ xs_load, yt_load = resistor_array(x_load, y_r, 30.5, load)
 x_deg = xs_load[-1] + 3.0
 degeneration = [("avss", "avss"), ("s1", "sd1"), ("s2", "sd2"), ("tail", "sd2"), ("tail", "sd1"), ("avss", "avss")]
 xs_deg, yt_deg = resistor_array(x_deg, y_r, 4.875, degeneration)
-x_right = xs_deg[-1] + 1.0
+
+# tail (w=24, l=8) as one gate beside the degeneration, its source on a p-tap column on the right
+x_tail = xs_deg[-1] + 0.635 + 1.2
+w_tail, l_tail = 24.0, 8.0
+y_tail = y_r + 0.5
+xg = x_tail + l_tail / 2 + 0.345
+_, x2, _ = mos("n", xg, y_tail, w_tail, l_tail, "tail", "nbias", "avss", flip=True)
+tap = (x2 + 0.4, y_tail, x2 + 0.81, y_tail + w_tail)
+ring_side(tap)
+rect("psdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+cuts("mcon", tap[0] + 0.12, tap[1] + 0.6, tap[2] - 0.12, tap[3] - 0.6, 0.17, 0.19)
+rect("m1", xg + l_tail / 2 + 0.2 - 0.13, tap[1], tap[2], tap[3])
+x_right = tap[2] + 1.0
 
 # kickback shunts: 5 x 5 um MIM capacitors over the load array, bottom plates on avss reaching
 # the avss spine, top plates up to metal 4
@@ -201,16 +213,9 @@ for stub in stubs:
 y = open_channel(max(yt_load, yt_deg) + 0.4, row_nets())
 bind(1)
 
-# ---- row A: tail, and the input pair in its own p-well on tail inside a deep n-well
-ROW["rail"] = y + 0.4
-y0 = y + 1.2
-x = X0 + 1.5
-x1, x2, _ = mos("n", x + 1.345, y0, 6.0, 2.0, "tail", "nbias", "avss", down=("avss",))
-tap_strip(X0 - 2.0, x2 + 0.3, ROW["rail"], "avss", "p")
-top_a = y0 + 6.0 + 0.5
-
+# ---- row A: the input pair in its own p-well on tail inside a deep n-well
 # the pair: islands D A B B A D, one finger each (w=4, l=1), the right half mirrored
-dn_x1 = x2 + 4.5
+dn_x1 = X0 + 1.0
 dn_y1 = y + 0.4
 hole = 1.1                      # deep n-well beyond the n-well ring's hole
 ring_in = dn_x1 + hole          # inner edge of the n-well ring
@@ -267,7 +272,7 @@ xr = nt[2] - 0.205
 rect("mcon", xr - 0.085, nt[3] - 0.29, xr + 0.085, nt[3] - 0.12)
 rect("m1", xr - 0.13, nt[3] - 0.35, xr + 0.13, nt[3] - 0.06)
 stubs.append([None, "avdd", xr, nt[3] - 0.2])
-top_a = max(top_a, dn_y2 + 0.5)
+top_a = dn_y2 + 0.5
 x_right = max(x_right, dn_x2 + 0.5)
 # cref gets a track here too, so that its pin sits beside ref's
 y = open_channel(top_a + 0.3, row_nets() + ["cref"])
