@@ -8,14 +8,14 @@ The picture is made from the GDS by tools/plot_layout.py (``make plots``).
 
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
 ``make layout`` writes build/gds/comparator.gds. The cell's area is
-comparator.area_um2 = 5673.6 (signoff/comp.toml).
+comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit e0d3b68 given under Checks).
 
 Floorplan
 ---------
 
-The cell is five rows of devices, bottom to top: the resistors with the two MIM capacitors over
-the load array, the tail with the input pair, the trim array with its enables, the NMOS of the
-input switches, latch and buffers, and their PMOS. Each row is wired through the channel above
+The cell is five rows of devices, bottom to top: the resistors and the tail, with the two MIM
+capacitors over the load array, the input pair, the trim array, the NMOS of the input switches,
+latch, buffers and trim enables, and the PMOS. Each row is wired through the channel above
 it. Metal-1 stubs rise from the terminals to one metal-2 track a net, and nets that meet in more
 than one channel run on metal-3 verticals. The resistor row also has a channel of its own below
 it, for the lower ends of its segments. avss runs on a metal-3 spine at the left edge and avdd
@@ -36,24 +36,26 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
        deep n-well with an n-well ring on avdd. A p-tap ring on tail holds the dummies, whose
        gate, source and drain are all on tail.
    * - Tail
-     - xmt (w=6, l=2)
-     - Beside the pair, outside the deep n-well.
+     - xmt (w=24, l=8)
+     - One gate in the resistor row, right of the degeneration, with a p-tap column on avss
+       beside its source.
    * - Trim sinks
-     - xmu0 to xmu3, xmuh; two dummies
-     - One array of vertical columns under one gate of l=20: D u3 u2 u1 u0 uh u1 u2 u3 D. The
-       unit is w=0.84. u1, u2 and u3 are split in two halves about the array's centre, and the
-       units of each half sit side by side as one channel (so u3 is two devices of w=3.36).
-       The half unit (w=0.5) is in the middle, and the end dummies (w=0.84) have gate, source
-       and drain on nbias.
+     - xmu0 to xmu3 (1, 2, 4 and 8 units), xmuh and xmuhs in series; two dummies
+     - One array of 19 vertical columns under one gate of l=20 on ntrim, every column one unit
+       of w=1.45 with its own diffusion, mirrored about the centre:
+       D u3 u3 u3 u3 u2 u2 u1 uh u0 uhs u1 u2 u2 u3 u3 u3 u3 D. u0 is the centre column and the
+       two halves of the half unit flank it. Their lower ends meet on metal 2 at uhs, and the
+       upper end of xmuhs goes to avss, so its current flows upwards. The end dummies have
+       gate, source and drain on ntrim.
    * - Trim enables, sign steering
      - xme0 to xme3, xmeh, xmsn; xmsp
-     - The NMOS are to the right of the trim array. xmsp is in the PMOS row.
+     - The NMOS are in the latch's NMOS row, to the right of xmon2. xmsp is in the PMOS row.
    * - Loads
      - xrla1, xrlb1a to c, xrla2, xrlb2a to c: eight segments of l=30.5; two dummies
      - One array A B B A B A A B (A is side 1), so that both sides share a centroid. RLa of
        the two sides is in the middle two places, and the dummies at the ends are on avss.
    * - Degeneration
-     - xrs1a, xrs1b, xrs2a, xrs2b: four segments of l=9.75; two dummies
+     - xrs1a, xrs1b, xrs2a, xrs2b: four segments of l=4.875; two dummies
      - A B B A between dummies on avss, beside the loads.
    * - Kickback shunts
      - xcd1, xcd2 (5 x 5 um MIM)
@@ -75,58 +77,92 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
        between avss shields, and fire and lt share the last group. The pairs' metal-3
        verticals stand at mirrored places about the axis, and fire's vertical on it.
    * - Input wiring
-     - inp, ref
-     - Metal-3 verticals at the left edge beside the avss spine, three pitches apart, so that
-       no latch or buffer node comes within 0.1 fF of either.
+     - inp, cref, ref
+     - inp and cref (the calibration switches' input) run on metal-3 verticals at the left edge
+       beside the avss spine, three pitches apart, so that no latch or buffer node comes within
+       0.1 fF of either. ref only reaches the pair's gates. cref also has a track in the channel
+       over the pair, and ref's track there runs out to cref's vertical, so that the two ports,
+       which the converter ties to one tap, are labelled side by side at the left edge.
 
 cells/comparator.spice writes RLb as three series segments of l=30.5 and each degeneration
-resistor as two of l=9.75, as drawn. The MOSFETs keep their schematic sizes, which the drawn
-devices give once parallel ones are merged.
+resistor as two of l=4.875, as drawn. The MOSFETs keep their schematic sizes, which the drawn
+devices give once parallel ones are merged. Each trim unit is drawn as its own device, because
+units merged into one wider channel would not scale with the unit (the narrow-width effect), so
+the extracted netlist holds the 15 units of xmu0 to xmu3 one by one, each with its own mismatch.
 
 Checks
 ------
 
-The clean-clone CI run of commit d7ba111 (``signoff run signoff/comp.toml -j 2``, 2026-12-23)
-gave SIGNOFF PASS. It found no DRC error in the kit's KLayout deck
-or in Magic's full rules for either cell, and netgen matched both layouts to their schematics.
-The extracted comparator (``signoff extract signoff/comp.toml comparator``) holds 48 MOSFETs,
-the budget: the schematic's 38, two more pair fingers, two pair dummies, four more trim devices,
-two trim dummies and the second half of the clock device. It also holds 16 resistor segments
-(four of them dummies) and the two MIM capacitors. The planted fault
-tests/faults/pair_gates_crossed.patch exchanges the gates of two pair fingers and is caught by
-lvs. The bias cell is 67.4 um2: the diode as two fingers of w=5, l=2, its gate resistor and a
+The run of ``signoff run signoff/comp.toml -j 2`` on the layout of commit e0d3b68 (schematics of
+d21c054) found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
+and netgen matched both layouts to their schematics. In the same run the planted fault
+tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two right-hand pair
+fingers, was caught by lvs. The comparator is 51.1 by 131.5 um (comparator.area_um2 = 6720.2),
+and the bias cell is 453.9 um2: the diode as two fingers of w=20, l=8, its gate resistor and a
 p-tap ring on avss.
 
-Residual offset on the extracted layout
----------------------------------------
+The extracted comparator holds 57 MOSFETs: the schematic's 50 once the copies of the trim sinks
+are counted (39 instances, xmu1 to xmu3 being 2, 4 and 8 units), two more pair fingers, two pair
+dummies, two trim dummies and the second half of the clock device. The budget of 48 was set for
+trim units merged into wider channels, which the unit sinks no longer allow. The cell also holds
+16 resistor segments (four of them dummies) and the two MIM capacitors.
 
-The same run simulated the comp bench on the extracted comparator and bias cell, ten mismatch
-samples at each corner, and met offset_residual everywhere:
+Rows on the extracted layout
+----------------------------
+
+The same run simulated the comp bench on the extracted comparator and bias cell, with the trim
+reference's schematic beside them, ten mismatch samples at each corner. The worst figure of each
+row at each corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 24 24 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
-     - Residual, worst (mV)
-     - Raw offset, range and mean (mV)
-     - Trim range, pos / neg, least (mV)
-     - Step (mV)
+     - offset_residual (mV)
+     - decide_time (ns)
+     - cal_conv_offset (mV)
+     - cm_drift (mV)
+     - trim_step (mV)
+     - Raw offset (mV)
    * - tt
-     - 0.82
-     - -5.1 to +6.3, mean +0.3
-     - 16.2 / 16.2
-     - 1.05 to 1.10
+     - 0.63
+     - 5.0
+     - -0.075
+     - 0.20
+     - 1.116 to 1.177
+     - -3.8 to +5.9, mean +3.0
    * - ss_cold
-     - 0.68
-     - -4.3 to +5.9, mean 0.0
-     - 16.6 / 16.5
-     - 1.07 to 1.13
+     - 0.53
+     - 7.8
+     - -0.025
+     - 0.25
+     - 0.979 to 1.039
+     - -5.3 to +4.7, mean +1.9
    * - ff_hot
-     - 0.57
-     - -6.2 to +7.1, mean +1.0
-     - 15.8 / 15.8
-     - 1.03 to 1.07
+     - 0.78
+     - 3.9
+     - -0.076
+     - 0.20
+     - 1.282 to 1.345
+     - -1.5 to +8.2, mean +4.7
+   * - Limit
+     - 1.2
+     - 2.37
+     - -0.2 to 0.2
+     - 0.3
+     - 0.968 to 1.37
+     -
+
+offset_residual, cal_conv_offset, cm_drift and trim_step are met at every sample. decide_time
+is missed at all 30 samples. The same bench on the schematic (``signoff sim signoff/comp.toml
+comp --corner tt,ss_cold,ff_hot --schematic --samples 2``) took 0.8 to 1.5 ns. The wiring capacitance of the drawn latch is what slows it: la and lb carry
+about 27 fF each, 8 fF of it between the two, which regeneration sees twice. The deck of ss_cold sample
+7 took 7.8 ns as extracted. Rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt
+and fire removed from its netlist it took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
+signoff still fails
+every row of this configuration, because the trim reference has no layout yet and is simulated
+from its schematic.
 
 The first drawing had pulled the raw offset about 13 mV negative through unequal latch wiring,
 and the next one coupled the buffer outputs into inp. doc/failures/layout.rst gives both, with
