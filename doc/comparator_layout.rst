@@ -8,7 +8,7 @@ The picture is made from the GDS by tools/plot_layout.py (``make plots``).
 
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
 ``make layout`` writes build/gds/comparator.gds. The cell's area is
-comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit e0d3b68 given under Checks).
+comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit febc10f given under Checks).
 
 Floorplan
 ---------
@@ -93,12 +93,11 @@ the extracted netlist holds the 15 units of xmu0 to xmu3 one by one, each with i
 Checks
 ------
 
-The run of ``signoff run signoff/comp.toml -j 2`` on the layout of commit e0d3b68 (schematics of
-d21c054) found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
+The run of ``signoff run signoff/comp.toml -j 2`` on commit febc10f found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
 and netgen matched both layouts to their schematics. In the same run the planted fault
 tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two right-hand pair
 fingers, was caught by lvs. The comparator is 51.1 by 131.5 um (comparator.area_um2 = 6720.2),
-and the bias cell is 453.9 um2: the diode as two fingers of w=20, l=8, its gate resistor and a
+and the bias cell is 469.0 um2: the diode as two fingers of w=20, l=8, its gate resistor and a
 p-tap ring on avss.
 
 The extracted comparator holds 57 MOSFETs: the schematic's 50 once the copies of the trim sinks
@@ -126,25 +125,25 @@ row at each corner:
      - trim_step (mV)
      - Raw offset (mV)
    * - tt
-     - 0.63
+     - 0.52
      - 5.0
-     - -0.075
+     - -0.050
      - 0.20
-     - 1.116 to 1.177
+     - 1.086 to 1.258
      - -3.8 to +5.9, mean +3.0
    * - ss_cold
-     - 0.53
+     - 0.68
      - 7.8
-     - -0.025
+     - -0.051
      - 0.25
-     - 0.979 to 1.039
-     - -5.3 to +4.7, mean +1.9
+     - 1.082 to 1.269
+     - -5.3 to +4.8, mean +1.9
    * - ff_hot
-     - 0.78
-     - 3.9
-     - -0.076
+     - 0.68
+     - 4.0
+     - -0.075
      - 0.20
-     - 1.282 to 1.345
+     - 1.116 to 1.273
      - -1.5 to +8.2, mean +4.7
    * - Limit
      - 1.2
@@ -155,14 +154,17 @@ row at each corner:
      -
 
 offset_residual, cal_conv_offset, cm_drift and trim_step are met at every sample. decide_time
-is missed at all 30 samples. The same bench on the schematic (``signoff sim signoff/comp.toml
-comp --corner tt,ss_cold,ff_hot --schematic --samples 2``) took 0.8 to 1.5 ns. The wiring capacitance of the drawn latch is what slows it: la and lb carry
-about 27 fF each, 8 fF of it between the two, which regeneration sees twice. The deck of ss_cold sample
-7 took 7.8 ns as extracted. Rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt
-and fire removed from its netlist it took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
-signoff still fails
-every row of this configuration, because the trim reference has no layout yet and is simulated
-from its schematic.
+is missed at all 30 samples, while the same bench on the schematic (``signoff sim
+signoff/comp.toml comp --corner tt,ss_cold,ff_hot --schematic --samples 2`` at commit d21c054)
+took 0.8 to 1.5 ns. The wiring capacitance of the drawn latch is what slows it. la and lb carry
+about 27 fF each, 8 fF of it between the two, which regeneration sees twice. An earlier run of
+the same layout against the schematics of d21c054 also gave 7.8 ns for ss_cold sample 7. That
+sample's deck, rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt and fire removed
+from its netlist, took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
+
+trimref_startup, a row on the trim reference's schematic, took 15.5 to 17.7 us against 10 us.
+signoff fails every row of this configuration in any case, because the trim reference has no
+layout yet and is simulated from its schematic.
 
 The first drawing had pulled the raw offset about 13 mV negative through unequal latch wiring,
 and the next one coupled the buffer outputs into inp. doc/failures/layout.rst gives both, with
