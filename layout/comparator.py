@@ -195,18 +195,19 @@ cuts("mcon", tap[0] + 0.12, tap[1] + 0.6, tap[2] - 0.12, tap[3] - 0.6, 0.17, 0.1
 rect("m1", xg + l_tail / 2 + 0.2 - 0.13, tap[1], tap[2], tap[3])
 x_right = tap[2] + 1.0
 
-# kickback shunts: 5 x 5 um MIM capacitors over the load array, bottom plates on avss reaching
+# kickback shunts: 7.07 x 7.07 um MIM capacitors over the load array, bottom plates on avss reaching
 # the avss spine, top plates up to metal 4
 cap_x = x_load - 1.0
+CAP = 7.07
 cap_top_pins = {}
 for n, net in enumerate(("d1", "d2")):
     cy = y_r + 6.0 + n * 12.0
-    rect("m3", 0.3, cy - 0.4, cap_x + 5.4, cy + 5.4)
-    rect("capm", cap_x, cy, cap_x + 5.0, cy + 5.0)
-    cuts("via3", cap_x + 0.4, cy + 0.4, cap_x + 4.6, cy + 4.6, 0.2, 0.2)
-    rect("m4", cap_x + 0.2, cy + 0.2, cap_x + 4.8, cy + 4.8)
-    cap_top_pins[net] = cy + 2.5 + (n * 2 - 1) * 1.0
-    blocked.append(db.DBox(0.0, cy - 0.8, cap_x + 5.8, cy + 5.8))
+    rect("m3", 0.3, cy - 0.4, cap_x + CAP + 0.4, cy + CAP + 0.4)
+    rect("capm", cap_x, cy, cap_x + CAP, cy + CAP)
+    cuts("via3", cap_x + 0.4, cy + 0.4, cap_x + CAP - 0.4, cy + CAP - 0.4, 0.2, 0.2)
+    rect("m4", cap_x + 0.2, cy + 0.2, cap_x + CAP - 0.2, cy + CAP - 0.2)
+    cap_top_pins[net] = cy + CAP / 2 + (n * 2 - 1) * 1.0
+    blocked.append(db.DBox(0.0, cy - 0.8, cap_x + CAP + 0.8, cy + CAP + 0.8))
 
 for stub in stubs:
     stub[0] = 0 if stub[0] == "Rb" else None
