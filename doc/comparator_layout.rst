@@ -8,7 +8,7 @@ The picture is made from the GDS by tools/plot_layout.py (``make plots``).
 
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
 ``make layout`` writes build/gds/comparator.gds. The cell's area is
-comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit febc10f given under Checks).
+comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit eacc639 given under Checks).
 
 Floorplan
 ---------
@@ -58,7 +58,7 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
      - xrs1a, xrs1b, xrs2a, xrs2b: four segments of l=4.875; two dummies
      - A B B A between dummies on avss, beside the loads.
    * - Kickback shunts
-     - xcd1, xcd2 (5 x 5 um MIM)
+     - xcd1, xcd2 (7.07 x 7.07 um MIM)
      - Over the load array. The bottom plates on avss reach the avss spine, and the top plates
        come out on metal 4.
    * - Latch, clock, buffers, input switches (NMOS)
@@ -93,7 +93,7 @@ the extracted netlist holds the 15 units of xmu0 to xmu3 one by one, each with i
 Checks
 ------
 
-The run of ``signoff run signoff/comp.toml -j 2`` on commit febc10f found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
+The run of ``signoff run signoff/comp.toml -j 2`` on commit eacc639 found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
 and netgen matched both layouts to their schematics. In the same run the planted fault
 tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two right-hand pair
 fingers, was caught by lvs. The comparator is 51.1 by 131.5 um (comparator.area_um2 = 6720.2),
@@ -125,26 +125,26 @@ row at each corner:
      - trim_step (mV)
      - Raw offset (mV)
    * - tt
+     - 0.63
+     - 4.9
+     - 0.026
+     - 0.25
+     - 1.089 to 1.176
+     - -1.7 to +8.1, mean +5.1
+   * - ss_cold
      - 0.52
-     - 5.0
+     - 7.5
+     - 0.050
+     - 0.30
+     - 1.087 to 1.184
+     - -3.8 to +6.2, mean +3.3
+   * - ff_hot
+     - 0.78
+     - 3.9
      - -0.050
      - 0.20
-     - 1.086 to 1.258
-     - -3.8 to +5.9, mean +3.0
-   * - ss_cold
-     - 0.68
-     - 7.8
-     - -0.051
-     - 0.25
-     - 1.082 to 1.269
-     - -5.3 to +4.8, mean +1.9
-   * - ff_hot
-     - 0.68
-     - 4.0
-     - -0.075
-     - 0.20
-     - 1.116 to 1.273
-     - -1.5 to +8.2, mean +4.7
+     - 1.116 to 1.197
+     - +1.6 to +11.4, mean +7.9
    * - Limit
      - 1.2
      - 2.37
@@ -153,16 +153,16 @@ row at each corner:
      - 0.968 to 1.37
      -
 
-offset_residual, cal_conv_offset, cm_drift and trim_step are met at every sample. decide_time
-is missed at all 30 samples, while the same bench on the schematic (``signoff sim
-signoff/comp.toml comp --corner tt,ss_cold,ff_hot --schematic --samples 2`` at commit d21c054)
-took 0.8 to 1.5 ns. The wiring capacitance of the drawn latch is what slows it. la and lb carry
-about 27 fF each, 8 fF of it between the two, which regeneration sees twice. An earlier run of
-the same layout against the schematics of d21c054 also gave 7.8 ns for ss_cold sample 7. That
-sample's deck, rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt and fire removed
-from its netlist, took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
+offset_residual, cal_conv_offset and trim_step are met at every sample. cm_drift is missed
+at one sample, ss_cold sample 5, by 0.4 uV (0.3004 mV). decide_time is missed at all 30
+samples, while the same bench on the schematic (``signoff sim signoff/comp.toml comp --corner
+tt,ss_cold,ff_hot --schematic --samples 2`` at commit d21c054, 50 fF shunts) took 0.8 to 1.5 ns.
+The wiring capacitance of the drawn latch is what slows it. la and lb carry about 27 fF each,
+8 fF of it between the two, which regeneration sees twice. An earlier run of this layout with
+the 50 fF shunts, against the schematics of d21c054, gave 7.8 ns for ss_cold sample 7. That
+sample's deck, rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt and fire
+removed from its netlist, took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
 
-trimref_startup, a row on the trim reference's schematic, took 15.5 to 17.7 us against 10 us.
 signoff fails every row of this configuration in any case, because the trim reference has no
 layout yet and is simulated from its schematic.
 
