@@ -8,7 +8,7 @@ The picture is made from the GDS by tools/plot_layout.py (``make plots``).
 
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
 ``make layout`` writes build/gds/comparator.gds. The cell's area is
-comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit eacc639 given under Checks).
+comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit 28f4200 given under Checks).
 
 Floorplan
 ---------
@@ -93,7 +93,8 @@ the extracted netlist holds the 15 units of xmu0 to xmu3 one by one, each with i
 Checks
 ------
 
-The run of ``signoff run signoff/comp.toml -j 2`` on commit eacc639 found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
+The run of ``signoff run signoff/comp.toml -j 2`` on the layout of commit 28f4200, made while the trim
+reference was not yet drawn, found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
 and netgen matched both layouts to their schematics. In the same run the planted fault
 tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two right-hand pair
 fingers, was caught by lvs. The comparator is 51.1 by 131.5 um (comparator.area_um2 = 6720.2),
@@ -163,8 +164,9 @@ the 50 fF shunts, against the schematics of d21c054, gave 7.8 ns for ss_cold sam
 sample's deck, rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt and fire
 removed from its netlist, took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
 
-signoff fails every row of this configuration in any case, because the trim reference has no
-layout yet and is simulated from its schematic.
+In that run signoff failed every row of this configuration in any case, because the trim
+reference had no layout yet and was simulated from its schematic. The rows have not been rerun
+with the drawn trim reference.
 
 The first drawing had pulled the raw offset about 13 mV negative through unequal latch wiring,
 and the next one coupled the buffer outputs into inp. doc/failures/layout.rst gives both, with
