@@ -85,17 +85,19 @@ xmsn tap2 trim4 tsum avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xmsp tap1 trim4 tsum avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * latch input and clock
-* The latch input pair and the cross-coupled devices are long enough that their mismatch,
-* divided by a preamp gain near 4, stays a few mV at the input.
-xmlt lt fire avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The input pair stays long (l=1) for its mismatch, which reaches the input divided by the
+* preamp gain near 4. xmlt is wide so that lt falls fast against its drawn wiring load. A
+* wider, shorter input pair decided faster in schematic trials with lumped wiring loads, but
+* it moved the offset between calibration and conversion, so it was not taken.
+xmlt lt fire avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml1 x1 d1 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml2 x2 d2 lt avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* regeneration
-xmn1 la lb x1 avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn2 lb la x2 avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1 la lb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 lb la avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* regeneration, l=0.5 against mismatch and w=2 for gm over the wiring load
+xmn1 la lb x1 avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 lb la x2 avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 la lb avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 lb la avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
 xmr1 la fire avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

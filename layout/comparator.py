@@ -20,6 +20,10 @@ PORTS = "vin ref cref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbi
 # nets of the two latch halves, outermost first, and the net on the mirror axis
 PAIRS = [("outp", "outn"), ("ba", "bb"), ("la", "lb"), ("x1", "x2"), ("d1", "d2")]
 CENTRE = ["fire", "lt"]
+# the latch pairs' track groups from the bottom of a channel up; fire and lt go third
+STACK = [("la", "lb"), ("x1", "x2"), ("d1", "d2"), ("ba", "bb"), ("outp", "outn")]
+# regeneration nodes whose metal-3 verticals keep two pitches from any other vertical
+QUIET = ["la", "lb"]
 # The inputs' verticals run at the left edge, beside the avss spine and apart from each other.
 # A femtofarad from a buffer output to inp moves vhold by 0.2 mV when fifteen comparators
 # decide together, and on a fine tap of some 200 kOhm such a kick moves the threshold.
@@ -112,14 +116,18 @@ channels = []       # [y bottom, [nets], {net: y}]
 def open_channel(y, nets, below=False, mirrored=False):
     """Tracks for nets from y up. Returns the channel's top. In a mirrored channel the two
     nets of each latch pair take adjacent tracks between avss shields, so that each sees the
-    mirror image of the other's neighbours."""
+    mirror image of the other's neighbours. These groups take the lowest tracks, because the
+    stubs of the latch nodes would otherwise run long and side by side across the channel."""
     order = sorted(dict.fromkeys(nets))
     if mirrored:
         latch = [net for pair in PAIRS for net in pair] + CENTRE
-        groups = [[a, b] for a, b in PAIRS if a in order] + [[net for net in CENTRE if net in order]]
-        order = [net for net in order if net not in latch]
+        groups = [[a, b] for a, b in sorted(PAIRS, key=STACK.index) if a in order]
+        groups.insert(2, [net for net in CENTRE if net in order])
+        rest = [net for net in order if net not in latch]
+        order = []
         for n, group in enumerate(groups):
             order += [f"avss.{n}"] + group
+        order += rest
     tracks = {net: y + 0.5 + n * TRACK for n, net in enumerate(order)}
     channels.append({"tracks": tracks, "below": below})
     return y + 0.5 + len(order) * TRACK + 0.3
@@ -338,8 +346,9 @@ y = open_channel(yt + 0.4, row_nets())
 bind(3)
 
 # ---- rows D and E: the latch, buffers and clock device mirrored about one axis in both rows,
-# with the input switches to the left. The clock device is split in two halves with lt outside,
-# so that x1 and x2 see the same neighbours.
+# with the input switches to the left. The cross-coupled pairs meet at the axis in both rows,
+# so that la and lb stay short and overlap only there. The clock device is split in two halves
+# outside the latch's input pair.
 def advance(devices):
     return sum(2 * (max(0.5, l / 2 + 0.2) + 0.145) + 0.75 for _, w, l, *_ in devices)
 
@@ -347,11 +356,11 @@ def advance(devices):
 switches_n = [("xsvn", 2.0, 0.15, "inp", "cal_b", "vin", False), ("xsrn", 2.0, 0.15, "inp", "cal", "cref", False)]
 switches_p = [("xsvp", 2.0, 0.15, "inp", "cal", "vin", False), ("xsrp", 2.0, 0.15, "inp", "cal_b", "cref", False)]
 latch_n = [("xmon1", 0.42, 0.15, "outp", "ba", "avss", False), ("xmbn1", 0.42, 0.15, "ba", "la", "avss", False),
-           ("xmn1", 1.0, 0.5, "la", "lb", "x1", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
-           ("xmlta", 0.5, 0.15, "lt", "fire", "avss", True)]
+           ("xmlta", 2.0, 0.15, "lt", "fire", "avss", False), ("xml1", 2.0, 1.0, "x1", "d1", "lt", False),
+           ("xmn1", 2.0, 0.5, "la", "lb", "x1", False)]
 latch_p = [("xmop1", 0.84, 0.15, "outp", "ba", "avdd", False), ("xmbp1", 0.42, 0.15, "ba", "la", "avdd", False),
            ("xmr3", 0.42, 0.15, "x1", "fire", "avdd", False), ("xmr1", 0.42, 0.15, "la", "fire", "avdd", False),
-           ("xmp1", 1.0, 0.5, "la", "lb", "avdd", False)]
+           ("xmp1", 2.0, 0.5, "la", "lb", "avdd", False)]
 
 
 def mirror(devices):
@@ -440,18 +449,20 @@ def span(net):
     return min(ys), max(ys)
 
 
-taken = []          # (x, y1, y2)
+taken = []          # (x, y1, y2, net)
 
 
-def free(x, y1, y2):
-    if any(abs(x - tx) < M3_PITCH - 1e-6 and y1 < ty2 + 0.8 and ty1 < y2 + 0.8 for tx, ty1, ty2 in taken):
+def free(x, y1, y2, net=None):
+    def pitch(other):
+        return 2 * M3_PITCH if net in QUIET or other in QUIET else M3_PITCH
+    if any(abs(x - tx) < pitch(other) - 1e-6 and y1 < ty2 + 0.8 and ty1 < y2 + 0.8 for tx, ty1, ty2, other in taken):
         return False
     return not any(box.left - 0.5 < x < box.right + 0.5 and y1 - 0.5 < box.top and box.bottom < y2 + 0.5 for box in blocked)
 
 
 def claim(net, x):
     y1, y2 = span(net)
-    taken.append((x, y1, y2))
+    taken.append((x, y1, y2, net))
     vertical[net] = x
     rect("m3", x - 0.15, y1 - 0.185, x + 0.15, y2 + 0.185)
 
@@ -469,7 +480,7 @@ for a, b in sorted(PAIRS, key=lambda pair: -(span(pair[0])[1] - span(pair[0])[0]
         continue
     offsets = [k * M3_PITCH for k in range(1, 40)]
     for dx in sorted(offsets, key=lambda dx: abs(AXIS - dx - centroid(a)) + abs(AXIS + dx - centroid(b))):
-        if free(AXIS - dx, *span(a)) and free(AXIS + dx, *span(b)):
+        if free(AXIS - dx, *span(a), a) and free(AXIS + dx, *span(b), b):
             claim(a, AXIS - dx)
             claim(b, AXIS + dx)
             break
@@ -486,7 +497,7 @@ for net in sorted(wanted, key=lambda net: -(span(net)[1] - span(net)[0])):
         grid = [x for x in grid if all(abs(x - o) > 3 * M3_PITCH for o in others)]
         order = lambda x: x
     for x in sorted(grid, key=order):
-        if free(x, *span(net)):
+        if free(x, *span(net), net):
             claim(net, x)
             break
     else:
