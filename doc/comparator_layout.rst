@@ -8,7 +8,7 @@ The picture is made from the GDS by tools/plot_layout.py (``make plots``).
 
 layout/comparator.py draws the comparator (cells/comparator.spice) with klayout.db, and
 ``make layout`` writes build/gds/comparator.gds. The cell's area is
-comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit 28f4200 given under Checks).
+comparator.area_um2 = 6720.2 (signoff/comp.toml, run of commit 259a923 given under Checks).
 
 Floorplan
 ---------
@@ -63,9 +63,10 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
        come out on metal 4.
    * - Latch, clock, buffers, input switches (NMOS)
      - xmlt, xml1, xml2, xmn1, xmn2, xmbn1, xmbn2, xmon1, xmon2, xsvn, xsrn
-     - One row, mirrored about the latch's axis: xmon1 xmbn1 xmn1 xml1 xmlt xmlt xml2 xmn2
-       xmbn2 xmon2, with the two switches at the left end. xmlt is two halves of w=0.5 with lt
-       on their outer sides, so x1 and x2 have the same neighbours.
+     - One row, mirrored about the latch's axis: xmon1 xmbn1 xmlt xml1 xmn1 xmn2 xml2 xmlt
+       xmbn2 xmon2, with the two switches at the left end. xmn1 and xmn2 meet at the axis, so
+       the cross-coupling is local. xmlt is two halves of w=2 outside the input pair, each with
+       lt beside the pair's source.
    * - PMOS
      - xmp1, xmp2, xmr1 to xmr4, xmbp1, xmbp2, xmop1, xmop2, xmsp; xsvp, xsrp
      - One row, mirrored about the same axis, in an n-well on avdd: xmop1 xmbp1 xmr3 xmr1 xmp1
@@ -74,8 +75,12 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
    * - Latch wiring
      - outp/outn, ba/bb, la/lb, x1/x2, d1/d2, fire, lt
      - In the two channels over the latch rows each pair takes two adjacent metal-2 tracks
-       between avss shields, and fire and lt share the last group. The pairs' metal-3
-       verticals stand at mirrored places about the axis, and fire's vertical on it.
+       between avss shields. The groups take the lowest tracks of the channel, bottom up
+       la/lb, x1/x2, fire and lt, d1/d2, ba/bb, outp/outn, so the stubs of the regeneration
+       nodes stay short. la and lb run side by side only over the 2 um where the cross-coupled
+       pairs meet. The pairs' metal-3 verticals stand at mirrored places about the axis, and
+       fire's vertical on it. Every other vertical keeps two pitches (1.6 um) from those of
+       la and lb.
    * - Input wiring
      - inp, cref, ref
      - inp and cref (the calibration switches' input) run on metal-3 verticals at the left edge
@@ -93,13 +98,12 @@ the extracted netlist holds the 15 units of xmu0 to xmu3 one by one, each with i
 Checks
 ------
 
-The run of ``signoff run signoff/comp.toml -j 2`` on the layout of commit 28f4200, made while the trim
-reference was not yet drawn, found no DRC error in the kit's KLayout deck or in Magic's full rules for either cell,
-and netgen matched both layouts to their schematics. In the same run the planted fault
-tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two right-hand pair
-fingers, was caught by lvs. The comparator is 51.1 by 131.5 um (comparator.area_um2 = 6720.2),
-and the bias cell is 469.0 um2: the diode as two fingers of w=20, l=8, its gate resistor and a
-p-tap ring on avss.
+The run of ``signoff run signoff/comp.toml -j 3`` on the layout of commit 259a923 found no DRC
+error in the kit's KLayout deck or in Magic's full rules for the comparator, the bias cell and
+the trim reference, and netgen matched all three layouts to their schematics. In the same run
+the planted fault tests/faults/pair_gates_crossed.patch, which exchanges the gates of the two
+right-hand pair fingers, was caught by lvs. The comparator is 51.1 by 131.5 um
+(comparator.area_um2 = 6720.2), the bias cell 469.0 um2 and the trim reference 3821 um2.
 
 The extracted comparator holds 57 MOSFETs: the schematic's 50 once the copies of the trim sinks
 are counted (39 instances, xmu1 to xmu3 being 2, 4 and 8 units), two more pair fingers, two pair
@@ -107,11 +111,40 @@ dummies, two trim dummies and the second half of the clock device. The budget of
 trim units merged into wider channels, which the unit sinks no longer allow. The cell also holds
 16 resistor segments (four of them dummies) and the two MIM capacitors.
 
+Wiring capacitance of the latch nodes, summed over the C lines that touch each net in the
+extracted netlist of that run, against the layout of commit 28f4200:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Layout
+     - la, lb (fF)
+     - la to lb (fF)
+     - lt (fF)
+     - x1, x2 (fF)
+   * - 28f4200
+     - 26.7, 27.5
+     - 8.0
+     - 16.9
+     - 12.6, 13.2
+   * - 259a923
+     - 13.1, 13.8
+     - 2.4
+     - 7.6
+     - 7.1, 7.4
+
+In the earlier drawing the stubs of the latch nodes rose about 15 um at 0.5 um pitch to tracks
+in the middle of a 35-track channel, and the cross-coupling crossed the centre of the NMOS row.
+Lowering the latch groups to the bottom of the channel and keeping other verticals clear of la
+and lb removed most of that load. The buffer nodes ba and bb still carry
+11 and 12 fF, and fire 16 fF.
+
 Rows on the extracted layout
 ----------------------------
 
-The same run simulated the comp bench on the extracted comparator and bias cell, with the trim
-reference's schematic beside them, ten mismatch samples at each corner. The worst figure of each
+The same run simulated the comp bench on the extracted comparator, bias cell and trim reference,
+ten mismatch samples at each corner (trimref_startup once a corner). The worst figure of each
 row at each corner:
 
 .. list-table::
@@ -119,54 +152,45 @@ row at each corner:
    :widths: 16 14 14 14 14 14 14
 
    * - Corner
-     - offset_residual (mV)
      - decide_time (ns)
+     - offset_residual (mV)
      - cal_conv_offset (mV)
      - cm_drift (mV)
      - trim_step (mV)
-     - Raw offset (mV)
+     - trimref_startup (us)
    * - tt
-     - 0.63
-     - 4.9
-     - 0.026
-     - 0.25
-     - 1.089 to 1.176
-     - -1.7 to +8.1, mean +5.1
-   * - ss_cold
-     - 0.52
-     - 7.5
-     - 0.050
-     - 0.30
-     - 1.087 to 1.184
-     - -3.8 to +6.2, mean +3.3
-   * - ff_hot
-     - 0.78
-     - 3.9
-     - -0.050
+     - 2.19
+     - 0.67
+     - 0.076
      - 0.20
-     - 1.116 to 1.197
-     - +1.6 to +11.4, mean +7.9
+     - 1.098 to 1.211
+     - 5.85
+   * - ss_cold
+     - 3.62
+     - 0.38
+     - 0.051
+     - 0.20
+     - 1.097 to 1.221
+     - 6.40
+   * - ff_hot
+     - 1.68
+     - 0.77
+     - 0.075
+     - 0.15
+     - 1.124 to 1.226
+     - 5.44
    * - Limit
-     - 1.2
      - 2.37
+     - 1.2
      - -0.2 to 0.2
      - 0.3
      - 0.968 to 1.37
-     -
+     - 10
 
-offset_residual, cal_conv_offset and trim_step are met at every sample. cm_drift is missed
-at one sample, ss_cold sample 5, by 0.4 uV (0.3004 mV). decide_time is missed at all 30
-samples, while the same bench on the schematic (``signoff sim signoff/comp.toml comp --corner
-tt,ss_cold,ff_hot --schematic --samples 2`` at commit d21c054, 50 fF shunts) took 0.8 to 1.5 ns.
-The wiring capacitance of the drawn latch is what slows it. la and lb carry about 27 fF each,
-8 fF of it between the two, which regeneration sees twice. An earlier run of this layout with
-the 50 fF shunts, against the schematics of d21c054, gave 7.8 ns for ss_cold sample 7. That
-sample's deck, rerun in ngspice with the wiring capacitors on la, lb, x1, x2, lt and fire
-removed from its netlist, took 2.0 ns, and with every wiring capacitor removed 1.3 ns.
-
-In that run signoff failed every row of this configuration in any case, because the trim
-reference had no layout yet and was simulated from its schematic. The rows have not been rerun
-with the drawn trim reference.
+Every row is met at every sample except decide_time at ss_cold, which is missed at all ten
+samples (3.45 to 3.62 ns). On the layout of commit 28f4200, with the latch at its earlier sizes
+(xmlt w=1, regeneration devices w=1), the same row read 4.9 ns at tt, 7.5 ns at ss_cold and
+3.9 ns at ff_hot.
 
 The first drawing had pulled the raw offset about 13 mV negative through unequal latch wiring,
 and the next one coupled the buffer outputs into inp. doc/failures/layout.rst gives both, with
