@@ -84,8 +84,10 @@ row reach these spines. Every port is labelled on metal 2 (avss and avdd on meta
    * - Input wiring
      - inp, cref, ref
      - inp and cref (the calibration switches' input) run on metal-3 verticals at the left edge
-       beside the avss spine, three pitches apart, so that no latch or buffer node comes within
-       0.1 fF of either. ref only reaches the pair's gates. cref also has a track in the channel
+       beside the avss spine, three pitches apart. In the extraction of commit 259a923 the
+       largest coupling from a latch or buffer node is 0.16 fF, from ba to inp, because inp's
+       stub from the switches now rises past the latch groups to a higher track (0.07 fF on
+       the layout of 28f4200). ref only reaches the pair's gates. cref also has a track in the channel
        over the pair, and ref's track there runs out to cref's vertical, so that the two ports,
        which the converter ties to one tap, are labelled side by side at the left edge.
 
