@@ -76,6 +76,29 @@ The residual is met at every crossing. The trim range misses at ss_cold_rc_low, 
 shrinks it to 0.90 mV. None of the ten raw offsets there came near the range. At
 ff_hot_rc_high the step reaches 1.27 mV, above the plan's 1.25 mV.
 
+Those figures are of the comparator before the trim reference. Its trim current is now set
+across res_high_po by cells/trimref.spice, with a short diode on the sinks' gate line, and the
+comp bench reads its offsets at 1 MHz with ref on 16 kOhm. The schematic comparator at the
+crossings, nominal (``signoff sim benches/crossings.toml comp trimref --schematic --samples 0``,
+commit d524f06), and the trim reference's start-up with the sinks' drains at 0 V:
+
+.. csv-table::
+   :header: "Figure", "Limit", "ss_lowv_cold", "ff_lowv_hot", "ss_cold_rc_low", "ff_hot_rc_high"
+
+   "residual_mv", "at most 1.2", "0.58", "0.63", "0.63", "0.53"
+   "trim_pos_mv", "at least 15", "18.05", "16.65", "18.78", "16.30"
+   "trim_neg_mv", "at least 15", "18.10", "16.70", "18.83", "16.30"
+   "step_mv", "0.968 to 1.37", "1.17", "1.08", "1.21", "1.05"
+   "cal_conv_mv", "within 0.2", "-0.05", "-0.05", "-0.02", "-0.05"
+   "cm_drift_mv", "at most 0.3", "0.00", "0.10", "0.05", "0.00"
+   "decide_ns", "at most 2.37", "1.34", "0.98", "1.41", "0.61"
+   "trimref settle_us", "at most 10", "5.83", "6.32", "5.13", "6.95"
+
+The step now moves with the passives the other way round, lowest at ff_hot_rc_high, but stays
+within its window at every crossing. signoff/frontend.toml keeps the range at ss_cold_rc_low and
+the step at ff_hot_rc_high as rows over ten samples, which CI runs. The drawn comparator has not
+been run at the crossings since its redraw.
+
 The first two runs of this bench at the crossings used the schematic, one with bypass in the
 setting. At ss_lowv_cold they were stopped by signoff after 30 minutes with no figure. At the
 present setting and fire path the 40 samples of this run took 2.7 minutes on eight cores.
@@ -238,8 +261,8 @@ Summary of misses
 .. csv-table::
    :header: "Bench", "Corner", "Figure", "Value", "Limit"
 
-   "comp", "ss_cold_rc_low", "trim_pos_mv, trim_neg_mv", "13.90, 13.88 mV", "at least 15 mV"
-   "comp", "ff_hot_rc_high", "step_mv", "1.22 to 1.27 mV", "1.0 to 1.25 mV (plan)"
+   "comp, drawn, before the trim reference", "ss_cold_rc_low", "trim_pos_mv, trim_neg_mv", "13.90, 13.88 mV", "at least 15 mV"
+   "comp, drawn, before the trim reference", "ff_hot_rc_high", "step_mv", "1.22 to 1.27 mV", "1.0 to 1.25 mV (plan)"
    "ladder", "ff_hot_rc_high", "settle_440ns_mv", "0.38 mV (1.74 with the drawn comparator)", "0.31 mV (budget)"
    "ladder", "ss_lowv_cold, ff_lowv_hot", "settle_440ns_mv, drawn comparator", "0.44, 0.76 mV", "0.31 mV (budget)"
    "th", "ss_cold", "settle_err_mv", "0.39 mV", "0.31 mV (plan, 200 ns)"

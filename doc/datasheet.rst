@@ -88,6 +88,12 @@ commit 0c40203 that doc/crossings.rst describes.
     d[7:0]   ===== code n-1 ===========================X=+4.9..6.8 ns== code n ==
     string                                               +6.9..9.6 ns: released, precharged to vin
 
+The trim units draw a current that a trim reference sets across res_high_po from vrefh and
+vrefl. It biases itself and settles within 6.5 us of the supplies and references rising (trim
+reference bench, schematic and drawn). The adc bench releases rst_n 3.25 us after the supplies
+start, before the reference has settled, which the search allows because its first decision,
+the sign, is taken with no trim unit on.
+
 Calibration starts when rst_n is released. cal_seq raises cal, which the core takes at the next
 falling edge of its select enable. Every comparator then sees its own reference on both inputs
 and the fine string is held on segment 8. The sequencer searches all thirty trim words at once,

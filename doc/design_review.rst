@@ -180,7 +180,9 @@ The review of the first landing listed eight repairs. What covers each of them n
        1 LSB. The circuit is not mended. Listed as ladder_coarse_kick and ladder_settling.
    * - 8. MOSFET budget of the drawn comparator
      - 48 MOSFETs in the extracted comparator against a budget of 48, with the clock device
-       drawn in two halves (doc/comparator_layout.rst). signoff/comp.toml passes on it. In the
+       drawn in two halves (doc/comparator_layout.rst). The redraw with one trim unit copied
+       fifteen times (plus the series half unit) has 57, against the review's estimate of
+       about 55. signoff/comp.toml passes on it. In the
        adc run the first mirrored drawing misconverted by up to 8 LSB and made an iteration
        about 40% dearer, and the drawing with the inputs moved still missed levels32 at ss_cold
        (doc/failures/layout.rst), so the adc run still uses the schematic.
@@ -385,9 +387,11 @@ decks of their own. Eleven cases, with what the design now does about each:
      - cal_conv_offset row
    * - 20 fF of wiring on each latch node moved the decision at ss_cold sample 1 from 1.5 to
        2.4 ns, over the 2.37 ns row, and the bench read the time in steps of 0.1 ns.
-     - risk to decide_time on the extracted cell
+     - blocks decide_time on the extracted cell
      - The bench measures the interval with one trig/targ measurement. The row runs on the
-       extracted cell.
+       extracted cell, where it read 3.9 to 7.5 ns at ss_cold. The latch was resized (clock
+       device w=4, cross-coupled devices w=2) and rewired, which halved the wiring on la and
+       lb; ss_cold still reads 3.45 to 3.62 ns.
      - decide_time row, extracted
    * - Switching bit 3 of all thirty words at once kicks the shared gate line by 46 mV; the
        unit current is 2.2% high 2 us later, which can leave a word at 7 instead of 8.
@@ -433,3 +437,58 @@ tried and from forced zero-current states; a 50 mVpp ripple on avdd moves the un
 by at most 0.23%; the m= and mult= copies give weights of exactly 2, 4 and 8 with a mismatch
 draw each scaled by the copies; the half unit is 0.46 to 0.48 of a unit; a 200 kOhm ref
 does not change the decision time.
+
+Repairs for margin
+------------------
+
+The review of the comparator's margin (decision time, the offset the search sees, a trim
+step that holds over the crossings, and a CI on two cores) listed five repairs, and
+findings 14, 15 and 17 of the plan's review carry them. What covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Repair or finding
+     - Covered by
+   * - 1. Decision time
+     - The comp bench prints decide_ns (fire at half dvdd to outputs 0.8 dvdd apart, 0.78 mV
+       either side of the trip point, one trig/targ interval) and preamp_gain at every
+       corner; the logic bench prints coarse_capture_ns and fine_capture_ns (4.75 and 5.95 ns
+       at ss_cold, commit 9365ae7). Row decide_time in signoff/comp.toml, at most 2.37 ns.
+       Met on the schematic (at most 1.50 ns at ss_cold, run s10e of commit d524f06). On the
+       extracted cell, after the latch was resized and rewired (doc/failures/layout.rst), met
+       at tt (2.19 ns) and ff_hot (1.68 ns) but not at ss_cold (3.45 to 3.62 ns). Still open
+       with three recorded attempts, listed as comp:spec:decide_time.
+   * - 2. The offset the search sees (finding 14)
+     - The comp bench prints offset_cal_mv and offset_conv_mv at word 0 and 1.15 V,
+       cal_conv_mv with the half unit's shift taken out, and cm_drift_mv. Rows
+       cal_conv_offset (within 0.2 mV) and cm_drift (at most 0.3 mV) in signoff/comp.toml.
+       Fixed by the bench at the converter's 1 MHz, the tail at l=8 and 100 fF kickback
+       shunts, with ref on a 16 kOhm tap: on the schematic at most 0.10 mV and 0.30 mV
+       (run s10e); on the extracted cell after the latch redraw at most 0.076 mV and 0.20 mV.
+       offset_residual is met on the schematic at every corner (at most 0.68 mV, run s10e),
+       and at tt also at a tight reference (trtol=1 xtrtol=1 reltol=1e-4, samples 1 to 10:
+       at most 0.68 mV, cal_conv_mv within 0.075 mV, cm_drift_mv at most 0.10 mV, before the
+       latch resize). That reference run at ss_cold and ff_hot, and ``make setting-check`` of
+       the converter's calibration, were not run for this change. CI's figures are in the
+       README.
+   * - 3. A trim step that holds over the crossings (finding 15)
+     - cells/trimref.spice sets the sinks' gate line from vrefh - vrefl across res_high_po,
+       and a short diode on it cancels the rise of 1/gm with temperature. Step 1.09 to 1.23
+       mV over 30 samples at the three corners (run s10e) and 1.05 to 1.21 mV at the
+       crossings (nominal, doc/crossings.rst). Rows trim_step in signoff/comp.toml, and
+       trim_range_pos_crossed, trim_range_neg_crossed (ss_cold_rc_low) and
+       trim_step_crossed (ff_hot_rc_high) in signoff/frontend.toml, which CI runs. The
+       block's start-up is row trimref_startup (at most 10 us; 5.4 to 6.5 us).
+   * - 4. A CI that lands on two cores (finding 17)
+     - Not met. One more attempt, the fine encoder and output register under d_cosim with
+       the latches kept at transistor level, was measured on a cut and a locked run and not
+       adopted (doc/simulation_cost.rst). The comp bench at 1 MHz made each comp run about
+       2.5 times longer. The CI's real and CPU time are in the README; listed as
+       adc_run_time.
+   * - 5. The drawn cell in all thirty positions
+     - Not done: the redrawn cell is signed off for DRC and LVS in signoff/comp.toml, but it
+       misses decide_time there, and signoff/adc.toml still simulates the schematic.
+       Listed as comparator_in_adc.
+

@@ -15,6 +15,12 @@ Magic extracts as one device with the summed width, and whose mismatch the model
 whole area. u1, u2 and u3 are each split in two halves about the array's centre. The cell holds
 47 MOSFETs.
 
+That merge was later undone. A merged channel is one wide device, and the narrow-width effect
+then left the w=0.84 unit at 0.7 of the w=6.72 sink's current per um, so the step across the 7
+to 8 carry was two units. Every unit (now w=1.45) is again its own channel, the schematic
+writes the copies with m= and mult= so that each sink's mismatch is scaled by its copies, and
+the drawn cell holds 57 MOSFETs.
+
 Rails not reaching the avss spine
 ---------------------------------
 
@@ -162,3 +168,19 @@ six adc runs, the drawn comparators made an iteration 42% dearer at the same poi
 iterations: 428 s against 301 s. Grounding every coupling capacitor of the extraction gave
 406 s, and dropping the four dummy MOSFETs and four dummy resistors 442 s, so neither the coupling capacitors nor the dummies
 carry the cost. Where it goes was not found.
+
+Latch too slow once extracted
+-----------------------------
+
+The redraw for the trim reference read decide_time 3.9 to 7.5 ns at ss_cold on the extracted
+cell, against 0.8 to 1.5 ns on the schematic and the 2.37 ns row. In the mirrored channels the
+latch tracks sat above about 17 unrelated tracks, so the stubs of la, lb, x1 and x2 rose about
+15 um side by side at 0.5 um pitch, and the cross-coupling crossed the centre of the NMOS row:
+la and lb carried 27 fF each, 8 fF of it between them. The cross-coupled pairs now meet at the
+axis in both rows, the latch groups take the lowest tracks, other verticals keep 1.6 um from la
+and lb, and the clock device and the cross-coupled devices are wider (w=4 and w=2). la and lb
+carry 13 fF, and the decision takes 2.19 ns at tt, 1.68 ns at ff_hot and 3.45 to 3.62 ns at
+ss_cold (signoff/comp.toml, commit 259a923), still over the row there. With the wiring on ba,
+bb, outp and outn deleted from the extracted netlist, ss_cold sample 1 took 2.06 ns instead of
+3.54 ns, so the minimum output buffers are now the largest cost. Moving the buffer tracks apart
+gave 3.16 to 3.32 ns on three samples and was not adopted. Listed as comp:spec:decide_time.

@@ -10,7 +10,8 @@ falling clock edge. Fifteen coarse comparators on a res_high_po ladder of 16 seg
 the segment, a floating 16-unit fine string is switched across it (native nfets, joined by
 pfets near vrefh), and fifteen fine comparators resolve the lower four bits at the rising edge. Every comparator is an
 nfet_01v8_lvt preamplifier with a signed 5-bit current trim in its load and a StrongARM
-latch. After reset a SystemVerilog sequencer ties each comparator's inputs to its own
+latch. The trim units run from a trim reference that sets their current across res_high_po,
+so the trim step holds over the corners. After reset a SystemVerilog sequencer ties each comparator's inputs to its own
 reference and searches all thirty trim words at once.
 
 ```
@@ -23,7 +24,8 @@ reference and searches all thirty trim words at once.
  vrefh -+- t16 +                                                                                        |
         |      ladder: 16 coarse segments -- 32 sw --> floating fine string f0..f16 <------------------+
  vrefl -+- t0  +                vin --precharge while tracking--> both ends of the fine string
- ibias --> bias --> tails and trim units of all 30 comparators
+ ibias --> bias --> tails of all 30 comparators
+ vrefh, vrefl --> trimref --ntrim--> trim units of all 30 comparators
  raw[29:0] --> cal_seq (SystemVerilog) --> cal, trim[149:0], done
 ```
 
@@ -32,11 +34,12 @@ reference and searches all thirty trim words at once.
 The datasheet (doc/datasheet.rst) gives the pins, timing, conditions and every row at every
 corner, with its curves.
 
-The comparator and its bias diode are drawn (doc/comparator_layout.rst) and signoff/comp.toml
-signs them off on the extracted netlists (SIGNOFF PASS). The whole converter still simulates
-the comparator's schematic, because the first drawing misconverted in the adc run
-(doc/failures/layout.rst), so every adc, ladder and schematic comp figure below is from the
-schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
+The comparator, its bias diode and the trim reference are drawn (doc/comparator_layout.rst,
+doc/trimref_layout.rst), and signoff/comp.toml judges them on the extracted netlists: DRC and
+LVS pass, and every row but decide_time at ss_cold is met (SIGNOFF OPEN, the miss listed). The
+whole converter still simulates the comparator's schematic, because the first drawing
+misconverted in the adc run (doc/failures/layout.rst), so every adc, ladder and schematic comp
+figure below is from the schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
 block simulations of the schematic at the same corner. The figures were made by the clean-clone
 CI run of commit 4184806 (`bash .ci/run` with an empty HOME, all three configurations at once,
 2026-12-24) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
@@ -118,7 +121,7 @@ listed in signoff/pending (adc_run_time).
 | dowel/ | the adc and seq bench drivers and their measurements |
 | model/ | the behavioural model, its block simulations and the model bench (doc/model.rst) |
 | flow/ | cal_seq through the kit's stock OpenROAD flow (config.mk, constraint.sdc, run.py) |
-| layout/ | the comparator and bias diode drawn with klayout.db (`make layout` writes build/gds/) |
+| layout/ | the comparator, bias diode and trim reference drawn with klayout.db (`make layout` writes build/gds/) |
 | tools/ | generators: tools/make_core.py writes cells/adc_core.spice, tools/plot_layout.py the layout picture and tools/plot_datasheet.py the datasheet's plots in doc/ |
 | signoff/ | sign-off configurations (adc.toml for the converter, comp.toml for the drawn comparator, frontend.toml for the T/H and ladder at the crossed corners where they once failed), the locked limits and the open items (signoff/pending) |
 | doc/ | datasheet, model, design review, design failures and their fixes |
