@@ -415,3 +415,34 @@ settle_err_mv 0.386 against 0.395 at ss_cold), and a run took 2.1 to 2.3 minutes
 6.7. CI runs the bench at the three corners in signoff/adc.toml and at ff_lowv_hot in
 signoff/frontend.toml, where the ladder bench also runs at three crossed corners. That
 configuration took 6.5 minutes on two cores beside six whole-converter runs.
+
+The locked run after the trim reference
+---------------------------------------
+
+In the clean-clone CI run of commit f7f5db4 the six locked runs shared the 8 cores with the
+comp benches of all three configurations, now at 1 MHz throughout, so this is the rate with
+every core busy. Each phase as the adc bench printed it, tt samples 1 and 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Points
+     - Iterations
+     - Minutes
+   * - power-up, reset and calibration
+     - 12357, 12369
+     - 88491, 88439
+     - 22.6, 22.1
+   * - 32 levels
+     - 14927, 14949
+     - 103536, 104082
+     - 21.0, 21.2
+   * - 16 levels under ripple
+     - 14200, 14212
+     - 73076, 73278
+     - 15.4, 15.4
+
+A run took 52.2 to 55.4 CPU-minutes over the three corners, about 15 ms an iteration, and the
+whole CI 501 user CPU-minutes, of which the comp benches at 1 MHz (73 runs) take a larger share
+than before. Two cores would need about 250 minutes against the 110 allowed (adc_run_time).

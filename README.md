@@ -41,54 +41,60 @@ whole converter still simulates the comparator's schematic, because the first dr
 misconverted in the adc run (doc/failures/layout.rst), so every adc, ladder and schematic comp
 figure below is from the schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
 block simulations of the schematic at the same corner. The figures were made by the clean-clone
-CI run of commit 4184806 (`bash .ci/run` with an empty HOME, all three configurations at once,
-2026-12-24) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row not met,
-and every part not built yet, stands in signoff/pending with its reason.
+CI run of commit f7f5db4 (`bash .ci/run` with an empty HOME, all three configurations at once,
+8 cores, 2026-12-25) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row
+not met, and every part not built yet, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| offset_residual | at most 1.2 mV | 1.93, not met (2 of 10 over) | 1.15 | 0.78 | comp bench, schematic, 10 samples a corner |
-| offset_residual, drawn comparator | at most 1.2 mV | 0.82 | 0.68 | 0.57 | comp bench, extracted, signoff/comp.toml, 10 samples a corner |
-| trim_range_pos / neg | at least 15 mV | 16.8 / 17.5 | 17.0 / 18.2 | 16.6 / 16.7 | comp bench, schematic, worst of 10 samples |
-| ladder_switch | at most 1 % | 0.69 % | 0.65 % | 0.87 % | ladder bench |
+| offset_residual | at most 1.2 mV | 0.57 | 0.63 | 0.73 | comp bench, schematic, 10 samples a corner |
+| offset_residual, drawn comparator | at most 1.2 mV | 0.67 | 0.38 | 0.77 | comp bench, extracted, signoff/comp.toml, 10 samples a corner |
+| decide_time (own row) | at most 2.37 ns | 2.19 | 3.62, not met | 1.68 | comp bench, extracted, signoff/comp.toml |
+| cal_conv_offset, cm_drift (own rows) | within 0.2 mV, at most 0.3 mV | 0.076, 0.20 | 0.051, 0.20 | 0.075, 0.15 | comp bench, extracted, ref on 16 kOhm |
+| trim_step (own row) | 0.968 to 1.37 mV | 1.10 to 1.21 | 1.10 to 1.22 | 1.12 to 1.23 | comp bench, extracted |
+| trimref_startup (own row) | at most 10 us | 5.85 | 6.40 | 5.44 | trim reference bench, extracted |
+| trim_range_pos / neg | at least 15 mV | 16.7 / 16.9 | 16.8 / 17.0 | 17.2 / 17.2 | comp bench, schematic, least of 10 samples |
+| ladder_switch | at most 1 % | 0.61 % | 0.57 % | 0.78 % | ladder bench |
 | levels32_tt, levels32 | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench, samples 1 and 2 |
-| ripple16 | within 1 LSB | 1, 1 | 1, 1 | 1, 1 | adc bench |
+| ripple16 | within 1 LSB | 1, 0 | 0, 0 | 1, 1 | adc bench |
 | cal_cycles | at most 64 | 21.76, 21.76 | 21.76, 21.76 | 21.76, 21.76 | adc bench |
-| power | at most 1.1 mW | 0.374, 0.366 | 0.346, 0.338 | 0.405, 0.398 | adc bench, 1 MS/s, all supplies |
+| power | at most 1.1 mW | 0.414, 0.417 | 0.388, 0.392 | 0.451, 0.449 | adc bench, 1 MS/s, all supplies |
 | model_agreement | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench: model against transistors on the 32 levels |
-| dnl | at most 0.5 LSB | 0.81, not met | 0.75, not met | 0.76, not met | model bench, worst of 40 mismatch seeds |
-| inl | at most 0.75 LSB | 0.73 | 0.78, not met | 0.64 | model bench, worst of 40 mismatch seeds |
-| sndr | at least 46 dB | 47.25 | 47.39 | 47.62 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
-| seq_bench, seq_reset | no failure, no unknown output | 0, 0 | | | seq bench in Icarus, no analog corner: 22 cycles, 323 checks after reset |
-| flow_setup, flow_hold, flow_routed | at least 0 ns, 0 ns, no violation | 147.2 ns, 0.294 ns, 0 | | | stock OpenROAD flow on sky130hd, worst of its slow and fast corners, 1306 cells |
-| levels32_2msps (stretch) | within 1 LSB | 1, 1 | not run | not run | `make fast` at an earlier setting with bypass, outside CI |
-| th_track (own row) | at most 0.3 mV | 0.003 mV | 0.005 mV | 0.044 mV | th bench with the ladder and thirty comparators as loads |
-| ladder_kick (own row) | at most 1 mV | 0.024 mV | 0.007 mV | 0.209 mV | ladder bench |
-| fine-tap settling at 440 ns | 0.31 mV (plan) | 0.094 mV | 0.206 mV | 0.032 mV | ladder bench; 0.38 mV at ff 1.89 V 85 C with high passives, listed |
+| dnl | at most 0.5 LSB | 0.62, not met | 0.60, not met | 0.65, not met | model bench, worst of 40 mismatch seeds |
+| inl | at most 0.75 LSB | 0.46 | 0.47 | 0.59 | model bench, worst of 40 mismatch seeds |
+| sndr | at least 46 dB | 47.53 | 46.73 | 47.73 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
+| seq_bench, seq_reset | no failure, no unknown output | 0, 0 | | | seq bench in Icarus, no analog corner |
+| flow_setup, flow_hold, flow_routed | at least 0 ns, 0 ns, no violation | 147.2 ns, 0.294 ns, 0 | | | stock OpenROAD flow on sky130hd, worst of its slow and fast corners |
+| levels32_2msps (stretch) | within 1 LSB | not run | not run | not run | `make fast`, outside CI (listed) |
+| th_track (own row) | at most 0.3 mV | 0.044 mV | 0.075 mV | 0.039 mV | th bench with the ladder and thirty comparators as loads |
+| ladder_kick (own row) | at most 1 mV | 0.033 mV | 0.089 mV | 0.232 mV | ladder bench |
 
-The track-and-hold and ladder also carry rows of the project's own, on the blocks' benches with
-their real loads: th_track and ladder_kick above, and, in signoff/frontend.toml at the crossed
-corners where the lvt-switch ladder once failed, ladder_switch_crossed (0.74 % and 0.86 % at ss,
-1.71 V, -20 C with typical and low passives), ladder_leak (0.043 uA drawn from vin by the string
-ends at ff, 1.71 V, 85 C, at most 0.3), ladder_kick_crossed (0.26 mV) and th_track_crossed
-(0.044 mV), all met (SIGNOFF PASS in the same CI run). The ladder's switches are native nfets
-with regular-Vt pfets since commit e79b93f, and doc/crossings.rst gives the block benches and the
-whole converter at ff, 1.71 V, 85 C after the change, including levels off the code centres.
+The track-and-hold, ladder and comparator also carry rows of the project's own at the crossed
+corners where they once failed, in signoff/frontend.toml (SIGNOFF PASS in the same CI run):
+ladder_switch_crossed (0.65 % and 0.76 % at ss, 1.71 V, -20 C with typical and low passives),
+ladder_leak (0.034 uA at ff, 1.71 V, 85 C, at most 0.3), ladder_kick_crossed (0.32 mV),
+th_track_crossed (0.036 mV), the trim range at ss with low passives (at least 18.1 mV) and the
+trim step at ff with high passives (1.02 to 1.13 mV), all over 10 samples where sampled. The
+whole converter at ff, 1.71 V, 85 C and the block benches at the crossings are in
+doc/crossings.rst.
+
+The trim step is the unit current times 1/gm + Rs of the preamplifier. The trim reference
+(cells/trimref.spice) sets the unit current from vrefh - vrefl across res_high_po, and a short
+diode on its gate line cancels the rise of 1/gm with temperature, so the step holds within 1.10
+to 1.23 mV at every corner and sample. The drawn comparator's decision at ss_cold is the one
+row it misses: its output buffers and remaining latch wiring hold it at 3.45 to 3.62 ns
+(doc/failures/layout.rst). The extracted comparator has 57 MOSFETs.
 
 The same CI run caught all four planted faults: the swapped trim sign (trim_range_pos), the
-short fine-string unit (sndr 41.3 dB at ff_hot), the repeated majority term (seq_bench 32
-failures) and the crossed pair gates of the drawn comparator (LVS). In the CI runs of commits
-8f57729 and 709045b at ff_hot and ss_cold, codes 17 and 238 (1.5 LSB from a coarse tap) took
-the right segment in every run, which the 14 mV kick of the lvt-switch ladder could have upset.
-At 1.71 V, 85 C and fast transistors that ladder kicked the coarse taps by 164 mV, and the
-native-nfet ladder by 0.26 mV (doc/crossings.rst). The core holds 2479 MOSFETs, the
-extracted comparator 48 against the schematic's 38.
+short fine-string unit (sndr), the repeated majority term (seq_bench) and the crossed pair
+gates of the drawn comparator (LVS).
 
 ## Simulation cost
 
 | Run | Real time | Memory |
 |---|---|---|
-| comp bench, one sample | about 30 s | 0.2 GB |
+| comp bench, one sample, at 1 MHz throughout since commit d21c054 | about 75 to 120 s, by the load | 0.2 GB |
+| adc bench, locked run, one sample, six at once on 8 cores in the CI run of f7f5db4, against 30 minutes | 55.1 to 59.1 minutes, not met; 52.2 to 55.4 CPU-minutes; calibration 21 to 23, 32 levels 20 to 21, ripple 12.5 to 15.4 minutes | 1.86 GB peak resident (its run_peak_gb) |
 | adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of 4184806, against 30 minutes | 48.7 to 53.8 minutes, not met; 46.7 to 51.1 CPU-minutes (its run_cpu_minutes) | 1.83 GB peak resident (its run_peak_gb) |
 | the same in the CI run of b95c723, with the lvt-switch ladder | 51.7 to 56.0 minutes; 50.9 to 54.3 CPU-minutes | 1.81 GB |
 | the same in the CI run of e714d36, earlier the same day on another machine | 45.0 to 49.0 minutes | 1.8 GB resident, read with ps |
@@ -96,6 +102,7 @@ extracted comparator 48 against the schematic's 38.
 | model bench, block simulations of one corner (its printed block_minutes), in the CI run of b95c723 | 1.19 to 1.76 minutes (0.84 to 1.37 in the run of e714d36) | 0.94 GB peak resident for the front-end deck, from its exit status (`signoff sim signoff/adc.toml model --corner tt`, 2026-12-24) |
 | adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
+| CI, clean clone of f7f5db4, 8 cores, all three configurations with all four planted faults | 79.2 minutes real, 501 user CPU-minutes and 5 system (/usr/bin/time); at that cost two cores would need about 250 minutes | 18.0 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of 4184806, 8 cores, all three configurations with all four planted faults | 61.3 minutes real, 369 user CPU-minutes and 3 system (/usr/bin/time) | 17.6 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of b95c723, 8 cores, both configurations with all four planted faults | 64.6 minutes real, 383 user CPU-minutes and 3 system (/usr/bin/time) | 16.9 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of e714d36, 8 cores, earlier the same day on another machine | 55.4 minutes real, 327 user CPU-minutes | not measured |
