@@ -14,7 +14,7 @@ import sys
 
 import klayout.db as db
 
-from shapes import TEXT, contact_column, cuts, layout, rect, ring_side, snap, start, via1, via2, via3
+from shapes import TEXT, contact_column, cuts, layout, rect, ring_side, snap, start, tap_rail, via1, via2, via3
 
 PORTS = "vin ref cref cal cal_b fire trim4 trim3 trim2 trim1 trim0 outp outn nbias ntrim avdd avss vrefh".split()
 # nets of the two latch halves, outermost first, and the net on the mirror axis
@@ -98,12 +98,7 @@ RAILS = []
 def tap_strip(x1, x2, y, net, kind):
     """A substrate (p) or well (n) tap along a row, with its metal-1 rail on net."""
     RAILS.append((x1, x2, y, net))
-    rect("tap", x1, y - 0.205, x2, y + 0.205)
-    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.17)
-    rect("li", x1 + 0.05, y - 0.085, x2 - 0.05, y + 0.085)
-    cuts("mcon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.19)
-    rect("m1", x1, y - 0.165, x2, y + 0.165)
+    tap_rail(x1, x2, y, kind)
 
 
 # ---------------------------------------------------------------------------------------------

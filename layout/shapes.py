@@ -71,6 +71,16 @@ def contact_column(x, y1, y2, metal=True):
         rect("m1", x - 0.13, y1 - 0.06, x + 0.13, y2 + 0.06)
 
 
+def tap_rail(x1, x2, y, kind):
+    """A substrate (p) or well (n) tap along a row at height y, with its metal-1 rail."""
+    rect("tap", x1, y - 0.205, x2, y + 0.205)
+    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.17)
+    rect("li", x1 + 0.05, y - 0.085, x2 - 0.05, y + 0.085)
+    cuts("mcon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.19)
+    rect("m1", x1, y - 0.165, x2, y + 0.165)
+
+
 def ring_side(bx):
     """One side of a tap ring: tap, li, and licons clear of the corners."""
     rect("tap", *bx)

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-from shapes import TEXT, contact_column, cuts, layout, rect, snap, start, via1, via2
+from shapes import TEXT, contact_column, cuts, layout, rect, snap, start, tap_rail, via1, via2
 
 top = start("trimref")
 TRACK = 0.55
@@ -23,12 +23,7 @@ def label(net, x, y):
 def tap_strip(x1, x2, y, net, kind):
     """A substrate (p) or well (n) tap along a row, with its metal-1 rail."""
     rails.append((x1, x2, y, net, kind))
-    rect("tap", x1, y - 0.205, x2, y + 0.205)
-    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.17)
-    rect("li", x1 + 0.05, y - 0.085, x2 - 0.05, y + 0.085)
-    cuts("mcon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.19)
-    rect("m1", x1, y - 0.165, x2, y + 0.165)
+    tap_rail(x1, x2, y, kind)
 
 
 def strip(row, kind, x0, y0, w, l, nets, gate, rail, lift=(), lvt=False):
