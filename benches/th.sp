@@ -18,13 +18,17 @@ rrh vrefh_s vrefh 1
 vrl vrefl_s 0 {vrefl}
 rrl vrefl_s vrefl 1
 
-* clock through 50 Ohm into kit cells, as the clock generator would drive the switches
+* clock through 50 Ohm, then the switch gates as clkgen drives them and the precharge gated from trk
+* as coarse_enc gates it, so trk falls about one gate delay before trk_b rises and pre falls after trk
 vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
 rclk clk_s clk 50
-xbuf clk avss avss dvdd dvdd trk sky130_fd_sc_hd__buf_2
-xinv clk avss avss dvdd dvdd trk_b sky130_fd_sc_hd__inv_2
-xbufp clk avss avss dvdd dvdd pre sky130_fd_sc_hd__buf_2
-xinvp clk avss avss dvdd dvdd pre_b sky130_fd_sc_hd__inv_2
+xck clk avss avss dvdd dvdd ck sky130_fd_sc_hd__buf_2
+xtrkgate ck dvdd avss avss dvdd dvdd trk_n sky130_fd_sc_hd__nand2_1
+xtrkdrv trk_n avss avss dvdd dvdd trk sky130_fd_sc_hd__inv_2
+xtrkbdrv trk_n avss avss dvdd dvdd trk_b sky130_fd_sc_hd__buf_2
+xpregate trk dvdd dvdd avss avss dvdd dvdd pre_n sky130_fd_sc_hd__nand3_1
+xprebdrv pre_n avss avss dvdd dvdd pre_b sky130_fd_sc_hd__buf_2
+xpredrv pre_n avss avss dvdd dvdd pre sky130_fd_sc_hd__inv_1
 
 * input through its source resistance
 vvin vin_s 0 pwl(0 1.15 750n 1.15 751n 0.75 1750n 0.75 1751n 0.95 2750n 0.95 2751n 1.15 3750n 1.15 3751n 1.35

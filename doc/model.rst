@@ -9,7 +9,7 @@ it is compared with the transistors on the 32 levels of every whole-converter ru
 Parameters
 ----------
 
-The ``model`` bench of signoff/adc.toml runs three block simulations at each corner through
+The ``model`` bench of signoff/adc.toml runs four block simulations at each corner through
 signoff's header and netlist, writes what they measured to ``model_parameters.json`` in its run
 folder and reads it back through ``model.params``, which refuses a missing, short or non-numeric
 entry.
@@ -30,6 +30,11 @@ entry.
        charge taken from vhold when the string connects, and how far the fine taps are from their
        settled values at the fine decision
      - hold error, connection charge, settling
+   * - T/H on a sine (``model.track``)
+     - the deck of the ``th_sine`` bench: T/H, ladder and all 30 comparators on a 0.39 V,
+       97.6 kHz sine through 1 kOhm, 41 samples; the held error is split into a level part and
+       a delay that moves with level
+     - the switch's lag behind a moving input
    * - comparator (``model.sim_comparator``)
      - trip points by bisection at the trim words of each bit and sign, with and without the half
        unit, at 0.75, 1.15 and 1.55 V common mode; preamplifier gain and pole; input-referred
@@ -62,8 +67,19 @@ magnitude bits 3 to 0, each decision the majority of three reads with the compar
 added. Coarse comparator ``k`` is trimmed on its own tap, fine comparator ``j`` on ``f_8,j``, so
 the drift acts on the fine thresholds only.
 
-A held input ``v`` becomes ``vhold = v + P(v)``, with the pedestal ``P`` interpolated over the
-front-end levels. The coarse comparators read ``vhold`` against the unloaded taps, and the
+An input at level ``v`` moving at ``s`` (V/s) when the hold begins becomes::
+
+    vhold = v - d(v) s + P(v)
+
+with the pedestal ``P`` interpolated over the front-end levels and the delay ``d`` over a grid of
+17 levels. The delay is the hold's lag behind the input through the source, the switch and the
+hold capacitor. Its mean only shifts the sample in time; how far it moves with level is the
+switch's on-resistance at that level times the hold capacitor, and that part distorts a sine.
+The sine deck gives ``d``: on a sine the slope at a level is fixed up to its sign, so the rising
+and falling samples at one level separate a part that depends on level alone from one that is
+proportional to the slope. Both are fitted as polynomials of degree 6 in level, and the model
+keeps the slope part, since the front-end simulation gives the pedestal with the coarse
+comparators firing. The coarse comparators read ``vhold`` against the unloaded taps, and the
 thermometer passes the same one-bubble gates as coarse_enc. The fine comparators read
 ``vhold + C(v)``, where ``C`` is the connection charge, against taps that started from the
 precharge level::
@@ -90,20 +106,22 @@ the code-density (histogram) method of IEEE Std 1241 gives the same DNL and INL 
 amplitude around 1.15 V, with comparator noise on every decision, as the signal bin against
 every other bin but DC. Each figure is the worst over the 40 seeds.
 
-The adc bench runs the same block simulations (without the mismatch runs) beside the converter,
-on the header of its own corner and sample, and prints ``model_diff_lsb``, the largest
-difference between the model's codes and the transistors' over the 32 levels. The model there
-has no mismatch or noise, since the transistors' draw of each comparator cannot be reproduced in
-another deck.
+The adc bench runs the same block simulations (without the mismatch runs and the sine, since its
+levels do not move) beside the converter, on the header of its own corner and sample, and prints
+``model_diff_lsb``, the largest difference between the model's codes and the transistors' over
+the 32 levels. The model there has no mismatch or noise, since the transistors' draw of each
+comparator cannot be reproduced in another deck.
 
 What the model leaves out
 -------------------------
 
-The trip points are static: the preamplifier has settled when the comparator fires in the block
-simulation, while in the converter the coarse comparators fire 4 to 5 ns into the hold. The
-noise estimate is the preamplifier's, at the latch input, and leaves out the latch's own noise.
-The difference between a comparator's offset in calibration and in conversion, apart from the
-half unit, is not a term: the block simulation cannot bisect a comparator whose inputs are both
-on its reference. The common-mode drift and the trim weights are nominal for every comparator,
-with only the trim strength drawn per comparator. Kickback from the coarse latches lands on
-vhold before the string connects, so it is part of the pedestal term.
+The pedestal is known at three levels only, and linear between them, so its shape between them
+is not in the SNDR. The trip points are static: the preamplifier has settled when the comparator
+fires in the block simulation, while in the converter the coarse comparators fire 4 to 5 ns into
+the hold. The noise estimate is the preamplifier's, at the latch input, and leaves out the
+latch's own noise. The difference between a comparator's offset in calibration and in
+conversion, apart from the half unit, is not a term: the block simulation cannot bisect a
+comparator whose inputs are both on its reference. The common-mode drift and the trim weights
+are nominal for every comparator, with only the trim strength drawn per comparator. Kickback
+from the coarse latches lands on vhold before the string connects, so it is part of the pedestal
+term.

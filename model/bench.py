@@ -5,22 +5,24 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import figures, params, sim_comparator, sim_ladder, spice
+from model import figures, params, sim_comparator, sim_ladder, spice, track
 
 
 def block_parameters(folder, header, netlist, spreads=True):
     """Parameters of the model from the ladder, front-end and comparator simulations, run side by side.
 
-    With spreads the mismatch runs are made too; the adc bench's nominal model leaves them out.
+    With spreads the mismatch runs and the T/H on a sine are made too; the adc bench's nominal model, which
+    converts DC levels, leaves them out.
     """
     folder = Path(folder)
     start = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         ladder = pool.submit(sim_ladder.simulate, folder / "ladder", header, netlist,
                              **({} if spreads else {"mismatch_seeds": ()}))
         comparator = pool.submit(sim_comparator.simulate, folder / "comparator", header, netlist,
                                  **({} if spreads else {"mismatch_seed": None}))
-        table = ladder.result() | comparator.result()
+        sine = pool.submit(track.simulate, folder / "track", header, netlist) if spreads else None
+        table = ladder.result() | comparator.result() | (sine.result() if sine else {})
     path = folder / "model_parameters.json"
     params.save(table, path, spreads)
     return params.load(path, spreads), time.time() - start
@@ -42,6 +44,7 @@ def main():
               "settle_fraction": front["settle_fraction"],
               "pedestal_max_mv": max(abs(value) for value in front["pedestal_mv"]),
               "connection_max_mv": max(abs(value) for value in front["connection_mv"]),
+              "track_delay_span_ns": max(parameters["track"]["delay_ns"]) - min(parameters["track"]["delay_ns"]),
               "block_minutes": seconds / 60}
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")

@@ -213,20 +213,27 @@ class Converter:
                        self.fine_taps[CALIBRATION_SEGMENT], True)
         return coarse, fine
 
-    def convert(self, held, coarse_seen=None, noisy=True):
-        """Codes for held input levels (V). coarse_seen is what the coarse comparators see, if not held."""
+    def convert(self, held, coarse_seen=None, noisy=True, slope=None):
+        """Codes for input levels (V) at the sampling instant. coarse_seen is what the coarse comparators
+        see, if not that level, and slope (V/s) how fast the input moves there."""
         front = self.parameters["front_end"]
+        track = self.parameters["track"]
         comparator = self.parameters["comparator"]
         held = np.atleast_1d(np.asarray(held, dtype=float))
         coarse_seen = held if coarse_seen is None else np.atleast_1d(np.asarray(coarse_seen, dtype=float))
+        slope = 0.0 if slope is None else np.atleast_1d(np.asarray(slope, dtype=float))
         noise = comparator["noise_rms_mv"] if noisy and self.generator is not None else 0.0
 
         def noisy_mv(shape):
             return self.generator.normal(0, noise, shape) if noise else 0.0
 
-        # hold: pedestal on the cap, then the charge the fine preamplifiers take when the string connects
-        vhold_coarse = coarse_seen + np.interp(coarse_seen, front["levels_v"], front["pedestal_mv"]) * 1e-3
-        vhold = held + np.interp(held, front["levels_v"], front["pedestal_mv"]) * 1e-3
+        def lag(volts):
+            return np.interp(volts, track["levels_v"], track["delay_ns"]) * 1e-9 * slope
+
+        # hold: the switch's level-dependent lag behind a moving input, the pedestal on the cap, then
+        # the charge the fine preamplifiers take when the string connects
+        vhold_coarse = coarse_seen - lag(coarse_seen) + np.interp(coarse_seen, front["levels_v"], front["pedestal_mv"]) * 1e-3
+        vhold = held - lag(held) + np.interp(held, front["levels_v"], front["pedestal_mv"]) * 1e-3
         vhold_fine = vhold + np.interp(held, front["levels_v"], front["connection_mv"]) * 1e-3
 
         # coarse decision on the unloaded taps

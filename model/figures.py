@@ -31,7 +31,9 @@ def sine_codes(adc, skew_s):
     held = linearity.coherent_sine(RECORD, SINE_CYCLES, SINE_AMPLITUDE, SINE_OFFSET)
     phase = -2 * np.pi * SINE_CYCLES / RECORD * skew_s * SAMPLE_RATE
     early = linearity.coherent_sine(RECORD, SINE_CYCLES, SINE_AMPLITUDE, SINE_OFFSET, phase)
-    return adc.convert(held, coarse_seen=early)
+    omega = 2 * np.pi * SINE_CYCLES / RECORD * SAMPLE_RATE
+    slope = linearity.coherent_sine(RECORD, SINE_CYCLES, SINE_AMPLITUDE * omega, 0.0, np.pi / 2)
+    return adc.convert(held, coarse_seen=early, slope=slope)
 
 
 def seed_figures(parameters, seed):

@@ -13,6 +13,7 @@ SCHEMA = {
     "front_end": {"levels_v": "levels", "pedestal_mv": "levels", "connection_mv": "levels", "settle_fraction": None},
     "comparator": {"trip_mv": WORDS, "half_off_trip_mv": ["s0m0", "s1m0"], "cm_trip_mv": ["0.75", "1.15", "1.55"],
                    "preamp_tau_ns": None, "noise_rms_mv": None, "sigma_trip_mv": None, "sigma_range_rel": None},
+    "track": {"levels_v": "levels", "delay_ns": "levels"},
 }
 
 
@@ -28,18 +29,24 @@ def _number(value, where):
 
 SPREADS = {("ladder", "sigma_rs"), ("ladder", "sigma_rf"), ("comparator", "sigma_trip_mv"),
            ("comparator", "sigma_range_rel")}
+# The adc bench's nominal model converts DC levels, which have no slope, so it runs without the sine
+# and its tracking delay reads as zero.
+NO_TRACK = {"levels_v": [0.0, 2.0], "delay_ns": [0.0, 0.0]}
 
 
 def check(table, spreads=True):
     """The parameters as floats and lists of floats, or ParameterError naming the first bad entry.
 
-    Without spreads (the adc bench's nominal model) the mismatch spreads may be absent and read as zero.
+    Without spreads (the adc bench's nominal model) the mismatch spreads and the tracking delay may be
+    absent and read as zero.
     """
     if not isinstance(table, dict):
         raise ParameterError("the parameters are not a table")
     checked = {}
     for block, keys in SCHEMA.items():
         entries = table.get(block)
+        if block == "track" and not spreads and entries is None:
+            entries = NO_TRACK
         if not isinstance(entries, dict):
             raise ParameterError(f"no block {block} in the parameters")
         checked[block] = {}
@@ -72,8 +79,9 @@ def check(table, spreads=True):
     for key in ("rs_ohm", "rf_ohm"):
         if min(checked["ladder"][key]) <= 0:
             raise ParameterError(f"ladder.{key} holds a resistance that is not positive")
-    if sorted(checked["front_end"]["levels_v"]) != checked["front_end"]["levels_v"]:
-        raise ParameterError("front_end.levels_v must rise")
+    for block in ("front_end", "track"):
+        if sorted(checked[block]["levels_v"]) != checked[block]["levels_v"]:
+            raise ParameterError(f"{block}.levels_v must rise")
     return checked
 
 

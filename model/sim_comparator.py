@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,6 @@ from model.spice import SimulationError
 
 BENCH = spice.ROOT / "benches/model/comparator.sp"
 COPY = spice.ROOT / "benches/model/comparator_copy.sp"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SPAN_MV = 40.0
 STEPS = 12
@@ -46,19 +44,9 @@ def word_name(sign, magnitude):
     return f"s{sign}m{magnitude}"
 
 
-def kit_cells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells can't be found")
-    path = Path(root) / KIT_CELLS
-    if not path.is_file():
-        raise SimulationError(f"no standard-cell netlist at {path}")
-    return path
-
-
 def circuit(copies):
     load = max(ROW - copies, 0) * FIRE_INPUT_F + FIRE_LINE_F
-    text = [Template(BENCH.read_text()).substitute(kit=kit_cells(), fire_load=f"{load:.4g}")]
+    text = [Template(BENCH.read_text()).substitute(kit=spice.kit_cells(), fire_load=f"{load:.4g}")]
     for index in range(copies):
         text.append(Template(COPY.read_text()).substitute(k=index))
     return "\n".join(text)

@@ -13,6 +13,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"could not find a valid modelname|unable to open", re.I | re.M)
 MISMATCH_OFF = re.compile(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)0\s*$")
 SEED = re.compile(r"(?im)^(\.options?\s+.*?\bseed\s*=\s*)\d+")
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # what 'rusage all' prints of a run's cost, read from its own log: the processes beside it don't count
 USAGE = {"elapsed_s": r"Total elapsed time \(seconds\) = (\S+)",
          "analysis_s": r"Total analysis time \(seconds\) = (\S+)",
@@ -33,6 +34,16 @@ def signoff_inputs():
             raise SimulationError(f"SIGNOFF_{name} is not set: run this through signoff")
         found[name.lower()] = Path(value)
     return found
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    path = Path(root) / KIT_CELLS
+    if not path.is_file():
+        raise SimulationError(f"no standard-cell netlist at {path}")
+    return path
 
 
 def mismatch_header(header_text, seed):
@@ -82,8 +93,9 @@ def batch(folder, deck, minutes, cost=None):
     return text
 
 
-def run(name, body, folder, header, netlist, minutes=10):
-    """Run one deck: header and netlist included, then the body. Returns {name: [values]} of 'name = value' lines.
+def run(name, body, folder, header, netlist, minutes=10, raw=False):
+    """Run one deck: header and netlist included, then the body. Returns {name: [values]} of 'name = value' lines,
+    or with raw the log's text.
 
     header and netlist are paths. The body holds the circuit, sources and a control block with
     'set num_threads=1'. Any ngspice error, a non-zero exit or a time-out raises SimulationError.
@@ -102,7 +114,7 @@ def run(name, body, folder, header, netlist, minutes=10):
     text = batch(folder, f"{name}.sp", minutes, cost)
     words = ", ".join(f"{key} {value:g}" for key, value in {**usage(text), **cost}.items())
     print(f"{name}: wall {time.monotonic() - start:.1f} s, {words}", file=sys.stderr)
-    return values(text)
+    return text if raw else values(text)
 
 
 def usage(text):

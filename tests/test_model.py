@@ -24,6 +24,7 @@ def ideal_parameters(step_mv=1e-6):
         "comparator": {"trip_mv": trip, "half_off_trip_mv": {"s0m0": 0.0, "s1m0": 0.0},
                        "cm_trip_mv": {"0.75": 0.0, "1.15": 0.0, "1.55": 0.0}, "preamp_tau_ns": 0.0,
                        "noise_rms_mv": 0.0, "sigma_trip_mv": 0.0, "sigma_range_rel": 0.0},
+        "track": {"levels_v": [0.75, 1.55], "delay_ns": [0.0, 0.0]},
     }
     return params.check(table)
 
@@ -172,6 +173,39 @@ def test_coarse_skew_reads_a_rising_input_earlier():
     adc = converter.Converter(ideal_parameters())
     held = code_centres([16 * 6]) - 0.7 * LSB
     assert adc.convert(held + 0.4 * LSB, coarse_seen=held)[0] == 16 * 5 + 15
+
+
+def test_the_switch_lag_reads_a_moving_input_behind_it():
+    table = ideal_parameters()
+    table["track"]["delay_ns"] = [100.0, 100.0]
+    adc = converter.Converter(table)
+    level = code_centres([120])
+    # 100 ns behind an input moving 0.8 LSB in that time
+    slope = 0.8 * LSB / 100e-9
+    assert adc.convert(level, slope=slope)[0] == 119
+    assert adc.convert(level, slope=-slope)[0] == 121
+    assert adc.convert(level)[0] == 120
+
+
+def test_a_delay_that_moves_with_level_costs_sndr_and_a_constant_one_does_not():
+    plain = linearity.sndr_db(figures.sine_codes(converter.Converter(ideal_parameters()), 0.0), 97)
+    table = ideal_parameters()
+    table["track"]["delay_ns"] = [30.0, 30.0]
+    constant = linearity.sndr_db(figures.sine_codes(converter.Converter(table), 0.0), 97)
+    table["track"]["delay_ns"] = [10.0, 50.0]
+    moving = linearity.sndr_db(figures.sine_codes(converter.Converter(table), 0.0), 97)
+    assert constant == pytest.approx(plain, abs=0.3)
+    assert moving < plain - 3.0
+
+
+def test_nominal_parameters_may_leave_out_the_tracking_delay():
+    table = copy.deepcopy(ideal_parameters())
+    del table["track"]
+    with pytest.raises(params.ParameterError):
+        params.check(table)
+    level = code_centres([77])
+    adc = converter.Converter(params.check(table, spreads=False))
+    assert adc.convert(level, slope=1e6)[0] == 77
 
 
 # ---- trim search ---------------------------------------------------------------------------------------
