@@ -37,7 +37,7 @@ vvin vin_s 0 pwl(0 1.15 750n 1.15 751n 0.75 1750n 0.75 1751n 0.95 2750n 0.95 275
 + 14750n 1.52 14751n 1.15 15750n 1.15 15751n 1.56 16750n 1.56 16751n 1.15)
 rvin vin_s vin 1k
 
-xdut vin vhold trk trk_b avdd avss vrefh th
+xdut vin vhold trk trk_b avdd avss vrefl vrefh th
 
 * ladder on vin, the held level's segment selected from 10 ns after the hold starts
 vsel0 sel0_s 0 pwl(0 0 1510n 0 1511n {dvdd} 1990n {dvdd} 1991n 0 7510n 0 7511n {dvdd} 7990n {dvdd} 7991n 0 9510n 0 9511n {dvdd} 9990n {dvdd} 9991n 0 11510n 0 11511n {dvdd} 11990n {dvdd} 11991n 0 13510n 0 13511n {dvdd} 13990n {dvdd} 13991n 0)

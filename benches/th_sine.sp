@@ -32,7 +32,7 @@ xpredrv pre_n avss avss dvdd dvdd pre sky130_fd_sc_hd__inv_1
 vvin vin_s 0 sin(1.15 0.39 {4 / 41 * 1e6})
 rvin vin_s vin 1k
 
-xdut vin vhold trk trk_b avdd avss vrefh th
+xdut vin vhold trk trk_b avdd avss vrefl vrefh th
 
 * ladder on vin, every segment open
 vsel sel_s 0 0

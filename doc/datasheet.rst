@@ -4,7 +4,8 @@ dowel-ladder datasheet
 dowel-ladder is an 8-bit, 1 MS/s subranging ADC for SKY130 that trims the offsets of its own
 comparators at power-up. It converts 0.75 to 1.55 V, set by two bench references, so one LSB is
 3.125 mV. A transmission-gate track-and-hold samples the input on a 10 pF MIM capacitor at the
-falling clock edge. Fifteen coarse comparators on a 16-segment res_high_po ladder pick the
+falling clock edge. Its switch is sized so that its on-resistance, and with it the hold's lag
+behind a moving input, changes little over the input range at the slow, cold corner. Fifteen coarse comparators on a 16-segment res_high_po ladder pick the
 segment, a floating 16-unit fine string is switched across it, and fifteen fine comparators
 give the lower four bits at the rising edge. Each comparator has a signed 5-bit current trim in
 its preamplifier load, which the calibration sequencer cal_seq sets after reset.
@@ -136,7 +137,14 @@ Operating conditions
        string ends, which sit on vin while tracking, draw current from the references through
        the low segment switches: 16 uA at 0.5 V and up to 0.3 mA at 0 V at ff and 85 C (DC
        decks of the schematic ladder). The current stops when the precharge does, a whole
-       period before the next sample's coarse decision. The recovery is not simulated.
+       period before the next sample's coarse decision. The recovery is not simulated. With
+       vin at 0 V through 1 kOhm the T/H's p-well junction also draws about 68 uA from vrefl at
+       ff_hot (review deck).
+   * - vin while holding
+     - change the input only while tracking, for example when switching a multiplexer. A
+       full-scale step during the hold leaks through the off switch and moves the held level by
+       up to 4.2 mV before the fine decision at ff, 1.71 V, 85 C (0.05 mV at 1.89 V, review
+       deck).
 
 The figures below are given at the three corners of the sign-off, tt (1.8 V, 27 C), ss_cold
 (slow transistors, 1.71 V, -20 C, high res and cap) and ff_hot (fast transistors, 1.89 V, 85 C,

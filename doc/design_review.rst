@@ -492,3 +492,70 @@ findings 14, 15 and 17 of the plan's review carry them. What covers each now:
        misses decide_time there, and signoff/adc.toml still simulates the schematic.
        Listed as comparator_in_adc.
 
+
+Review of the T/H switch
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, 1.71 V, -20 C the switch's on-resistance peaked at 1.9 kOhm near 0.9 V, so a
+       97 kHz sine lost 0.84 mV rms to the moving lag and the model's SNDR fell to 45.4 dB.
+     - blocks sndr
+     - Wider switch, nfet body on vrefl (doc/failures/track_hold.rst).
+     - th_distortion row; the model's delay term
+
+The switch was widened and its nfet moved into an isolated p-well on vrefl, which gives the
+T/H the port vrefl. One reviewer who had no part in the change read the specification, the
+plan, the old and new cell, clkgen, coarse_enc, the ladder and the th and th_sine benches, and
+ran copies of the th bench and decks of its own at the three corners and at ff, 1.71 V, 85 C
+with typical and low passives (schematic, with the dummies at 0.5 and 0.6 of the switch). It
+did not run the th_sine, ripple or adc benches. Four cases, with what the design now does
+about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - An input that steps from 0.74 to 1.56 V 5 ns into the hold at ff, 1.71 V, 85 C moves
+       vhold by 4.2 mV before the fine decision (2.2 mV with the old switch), through the off
+       pfet, whose gate stands only 0.15 V above the input. At 1.89 V it is 0.05 mV.
+     - serious for a multiplexed input; no row moves the input during the hold
+     - None. A longer pfet cuts the leakage (w=18, l=0.4: 32 nA against 92 nA at that corner,
+       DC deck) but raised the level-dependent pedestal at ff, 1.71 V, 85 C with low passives
+       to 0.36 mV and the distortion at ss_cold to 0.31 mV in scratch runs. The datasheet asks for the input to change only
+       while tracking. Listed as th_hold_step.
+     - review deck (build/review, not committed); no bench
+   * - The level-dependent pedestal at ff, 1.71 V, 85 C with low passives read 0.315 mV, over
+       the plan's 0.3 mV.
+     - minor
+     - Dummies at 0.55 of the nfet and 0.62 of the pfet: 0.245 mV there, at most 0.200 mV at
+       the three corners.
+     - th bench pedestal_dep_mv (printed, no row)
+   * - The th bench reads the pedestal from 0.75 to 1.55 V only. At ff_hot over 0.74 to
+       1.56 V it read 0.300 mV with the first dummies.
+     - minor
+     - Dummies as above. The bench's levels stay.
+     - th bench
+   * - With vin held at 0 V through 1 kOhm the p-well junction draws 68 uA from vrefl at
+       ff_hot, where the old switch drew nothing. The vertical npn into the deep n-well is
+       not in the kit's model.
+     - minor; outside the input range
+     - None. The datasheet states what an input below the range draws.
+     - review deck
+
+The reviewer also found these to hold with the new switch: settling 200 ns after a full-scale
+step 0.10 mV at ss_cold, tracking error at most 0.061 mV over five corners, fixed pedestal
+-0.22 mV at worst, droop with the input still at most 0.0006 mV, feedthrough of a 0.82 V step
+in the hold 0.0008 mV at ss_cold (by capacitance), trk and trk_b edges of 0.12 and 0.32 ns with
+trk_b 0.28 ns late at ss_cold, and switching kicks that take vin to 0.689 V at worst, 61 mV
+below vrefl for a few ns, which adds 38 uV on vrefl.

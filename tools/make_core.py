@@ -26,7 +26,7 @@ def core():
         "* vin clk ibias vrefl vrefh cal trim0..trim149 raw0..raw29 d7..d0 avdd avss dvdd dvss.",
         "",
         "* track and hold",
-        "xth vin vhold trk trk_b avdd avss vrefh th",
+        "xth vin vhold trk trk_b avdd avss vrefl vrefh th",
         "",
         "* reference ladder and fine string",
         f"xladder vin vrefh vrefl {names('t', COARSE)} {names('f', FINE)}",

@@ -103,7 +103,7 @@ vselb15 sel_b15_s 0 {dvdd}
 rsel15 sel15_s sel15 50
 rselb15 sel_b15_s sel_b15 50
 
-xth vin vhold trk trk_b avdd avss vrefh th
+xth vin vhold trk trk_b avdd avss vrefl vrefh th
 
 xladder vin vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
