@@ -111,7 +111,9 @@ xdut vin vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * comparators in conversion, not firing, trims at zero
 ibias avdd ibias 10u
 xbias ibias nbias avdd avss bias
-xtrimref ntrim vrefh vrefl avdd avss trimref
+* the trim reference's draw from vrefl, read apart from the ladder's
+vtrimref vrefl vrefl_trimref 0
+xtrimref ntrim vrefh vrefl_trimref avdd avss trimref
 xcc1 vhold t1 t1 avss dvdd avss avss avss avss avss avss outpc1 outnc1 nbias ntrim avdd avss vrefh comparator
 xcc2 vhold t2 t2 avss dvdd avss avss avss avss avss avss outpc2 outnc2 nbias ntrim avdd avss vrefh comparator
 xcc3 vhold t3 t3 avss dvdd avss avss avss avss avss avss outpc3 outnc3 nbias ntrim avdd avss vrefh comparator
@@ -178,7 +180,7 @@ itt14 t15 xdut.f16 pulse(0 100u 21970n 10n 10n 60n 1)
 itb15 t15 xdut.f0 pulse(0 100u 23440n 10n 10n 60n 1)
 itt15 vrefh xdut.f16 pulse(0 100u 23440n 10n 10n 60n 1)
 
-.save v(vrefh) v(vrefl) v(xdut.f0) v(xdut.f16) i(vrl) i(vvin)
+.save v(vrefh) v(vrefl) v(xdut.f0) v(xdut.f16) i(vrh) i(vrl) i(vtrimref) i(vvin)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .save v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 
@@ -209,10 +211,15 @@ let segs[14] = 14
 let segs[15] = 15
 let segs[16] = 7
 
-* One segment read with the vrefl current, late in a window where no string end touches
-* vrefl. The vrefh current also carries the pfet wells, so it is not used.
+* One segment read with its own current, late in a window where no string end touches vrefl.
+* The vrefl pin carries the ladder's current less the trim reference's draw, so that draw is
+* added back. The vrefh current also carries the pfet wells, so it is not used.
 let i0 = floor((1 * tw + tconn + 900n) / 1n + 0.5)
-let rs = (v(t1)[i0] - v(vrefl)[i0]) / abs(i(vrl)[i0])
+let rs = (v(t1)[i0] - v(vrefl)[i0]) / (i(vrl)[i0] + i(vtrimref)[i0])
+let vrefh_pin_ua = -1e6 * i(vrh)[i0]
+let vrefl_pin_ua = 1e6 * i(vrl)[i0]
+echo "vrefh_pin_ua = $&vrefh_pin_ua"
+echo "vrefl_pin_ua = $&vrefl_pin_ua"
 
 * switch resistance: extra drop across each closed switch over the 100 uA test current
 let ronmax = 0

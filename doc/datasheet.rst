@@ -25,7 +25,9 @@ Pins
      - input, 0.75 to 1.55 V, from a source of 1 kOhm or less
    * - vrefl, vrefh
      - analog in
-     - references, 0.75 V and 1.55 V; the ladder draws about 12.5 uA
+     - references, 0.75 V and 1.55 V. vrefh supplies the ladder and the trim reference, 17.0 uA
+       at tt (13.9 at ss_cold, 17.8 at ff_hot). vrefl sinks the ladder's current less the trim
+       reference's draw, 10.9 uA at tt (9.8 and 12.4), and also holds the T/H's nfet p-well
    * - ibias
      - analog in
      - bias current, 10 uA into the pin
@@ -38,8 +40,8 @@ Pins
        synchroniser)
    * - d[7:0]
      - out
-     - output code, d7 the MSB, valid from 5 to 7 ns after the rising edge that ends its
-       conversion
+     - output code, d7 the MSB; it changes within the first half period after the rising edge
+       that ends its conversion, so take it at the falling edge
    * - done
      - out
      - high once calibration has ended, until the next reset
@@ -76,7 +78,10 @@ sample taken at falling edge n is in d[7:0] shortly after rising edge n+1.
      - the string is released and precharged to vin, and tracking resumes
 
 The delays are the logic bench's at the three corners and the four crossings, from the runs of
-commit 0c40203 that doc/crossings.rst describes.
+commit 0c40203 that doc/crossings.rst describes. They come from the kit's standard-cell
+netlists without layout parasitics, which lengthen every one of them, so the output register
+and d[7:0] move later than the table shows. Every phase comes from the one delay line, so the
+phases move together.
 
 ::
 
@@ -108,8 +113,13 @@ falls and done rises.
     cal      ______/'''''''''''''''''''''''''''''''''''''''''''''\______________
     done     ____________________________________________________/''''''''''''''
                    |sign|bit 3|bit 2|bit 1|bit 0| (3 reads each) | conversions
-                   |<------ about 22 clock cycles -------------->| Codes are valid from the first conversion after done. The trim words stay
-until the next reset, and the sequencer is idle in conversion.
+                   |<------ about 22 clock cycles -------------->|
+
+Codes are valid from the first conversion after done. The trim words stay until the next reset,
+and the sequencer is idle in conversion. The residual offsets hold at the temperature and supply
+where calibration ran. Words found at one temperature and supply are not checked against the
+residual limit at another, so release rst_n again to recalibrate after the temperature or the
+supply has moved.
 
 Operating conditions
 --------------------
