@@ -175,7 +175,7 @@ signoff/pending with its reason.
 .. include:: datasheet_results.rst
 
 Comparator noise enters the model as an input-referred rms from .noise at the preamplifier's
-operating point (0.24 to 0.36 mV over the corners). ngspice has no periodic noise analysis, so
+operating point (0.14 to 0.22 mV over the corners). ngspice has no periodic noise analysis, so
 this is an estimate, and it leaves out the latch's own noise.
 
 Curves
@@ -210,20 +210,20 @@ Output spectrum of the model for the 97 kHz sine at tt, for the seed with the le
 The comparator with its trim array, drawn by layout/comparator.py (doc/comparator_layout.rst).
 
 The plots are made by tools/plot_datasheet.py and the table by tools/datasheet_table.py, from
-the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The plots and the
-table here come from the clean-clone CI run of commit 4184806 (2026-12-24, 61 minutes on 8
-cores), the first with the native-nfet ladder switches. The comparator-noise estimate above is
-from the CI run of commit e714d36, and the comparator has not changed since.
+the outputs of one sign-off run (``make datasheet-plots datasheet-table``). The plots, the table,
+the reference currents and the comparator-noise estimate here come from the clean-clone CI run
+of commit 8e1907a (2026-12-25, 93 minutes on 8 cores).
 
 Known limits
 ------------
 
-In the CI run of commit 4184806 the model misses DNL at every corner (0.75 to 0.81 LSB) and
-INL at ss_cold (0.78 LSB). With the earlier ladder of lvt pfet switches, the misses were traced
-to two causes: word 8 of the trim DAC shifts the trip point by 2.4 mV more than word 7 where one
-step is expected, and vhold moved by up to 1.6 mV between the coarse and the fine decision at
-ff_hot, which moves the fine thresholds alone (doc/failures/model.rst). The native-nfet switches
-lowered both figures, and the causes have not been analysed again since. The converter's
-configuration still simulates the comparator's schematic, whose residual offset misses 1.2 mV
-in two of ten samples at tt (1.41 and 1.93 mV in the same CI run). Each open item is in
-signoff/pending.
+In the CI run of commit 8e1907a the model misses DNL at every corner (0.62, 0.60 and 0.65 LSB
+at tt, ss_cold and ff_hot). In the model's first run it read 0.94 to 1.07 LSB, traced to word 8
+of the trim DAC, which shifted the trip point by 2.4 mV more than word 7, and to vhold moving by
+up to 1.6 mV between the coarse and the fine decision (doc/failures/model.rst). The native-nfet
+switches and the trim reference have lowered it since. INL (at most 0.59 LSB), SNDR (at least 46.76 dB,
+with the T/H's lag behind a moving input) and the residual offset (at most 0.73 mV on the
+schematic, 0.77 mV on the extracted comparator) are met. The drawn comparator decides in 3.45
+to 3.62 ns at ss_cold against 2.37 ns, so the converter's configuration still simulates the
+comparator's schematic. An input that steps during the hold leaks through the off T/H switch
+(see the operating conditions). Each open item is in signoff/pending.

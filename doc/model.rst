@@ -67,9 +67,9 @@ magnitude bits 3 to 0, each decision the majority of three reads with the compar
 added. Coarse comparator ``k`` is trimmed on its own tap, fine comparator ``j`` on ``f_8,j``, so
 the drift acts on the fine thresholds only.
 
-An input at level ``v`` moving at ``s`` (V/s) when the hold begins becomes::
+An input at level ``v`` moving at ``v'`` (V/s) when the hold begins becomes::
 
-    vhold = v - d(v) s + P(v)
+    vhold = v - d(v) v' + P(v)
 
 with the pedestal ``P`` interpolated over the front-end levels and the delay ``d`` over a grid of
 17 levels. The delay is the hold's lag behind the input through the source, the switch and the
@@ -79,7 +79,9 @@ The sine deck gives ``d``: on a sine the slope at a level is fixed up to its sig
 and falling samples at one level separate a part that depends on level alone from one that is
 proportional to the slope. Both are fitted as polynomials of degree 6 in level, and the model
 keeps the slope part, since the front-end simulation gives the pedestal with the coarse
-comparators firing. The coarse comparators read ``vhold`` against the unloaded taps, and the
+comparators firing.
+
+The coarse comparators read ``vhold`` against the unloaded taps, and the
 thermometer passes the same one-bubble gates as coarse_enc. The fine comparators read
 ``vhold + C(v)``, where ``C`` is the connection charge, against taps that started from the
 precharge level::

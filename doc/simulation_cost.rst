@@ -446,3 +446,14 @@ every core busy. Each phase as the adc bench printed it, tt samples 1 and 2:
 A run took 52.2 to 55.4 CPU-minutes over the three corners, about 15 ms an iteration, and the
 whole CI 501 user CPU-minutes, of which the comp benches at 1 MHz (73 runs) take a larger share
 than before. Two cores would need about 250 minutes against the 110 allowed (adc_run_time).
+
+The T/H on a sine
+-----------------
+
+The th_sine bench runs 41 us of the T/H with the ladder and the thirty comparators, which are
+biased but do not fire. At ss_cold, three such runs at once, it took 2757 points, 12878
+iterations and 122 s with a 100 ns step cap, against 10119 points and 262 s with 5 ns; the 41
+held samples agreed within 0.01 mV. The model bench runs the same deck beside its ladder and
+comparator simulations, which put its block simulations at 2.5 to 2.8 minutes a corner with
+three corners at once (``signoff sim signoff/adc.toml model``), against 1.2 to 1.8 minutes
+before.

@@ -6,8 +6,10 @@ runs from 1.71 to 1.89 V over -20 to 85 C, with the clock and the ladder referen
 and 1.55 V, so 1 LSB is 3.125 mV) from outside.
 
 A CMOS transmission-gate track-and-hold samples the input onto a 10 pF MIM capacitor at the
-falling clock edge. Fifteen coarse comparators on a res_high_po ladder of 16 segments pick
-the segment, a floating 16-unit fine string is switched across it (native nfets, joined by
+falling clock edge. Its nfet sits in an isolated p-well on vrefl, and the switch is sized so that
+its on-resistance, and with it the hold's lag behind a moving input, changes little over the
+input range at the slow, cold corner. Fifteen coarse comparators on a res_high_po ladder of 16
+segments pick the segment, a floating 16-unit fine string is switched across it (native nfets, joined by
 pfets near vrefh), and fifteen fine comparators resolve the lower four bits at the rising edge. Every comparator is an
 nfet_01v8_lvt preamplifier with a signed 5-bit current trim in its load and a StrongARM
 latch. The trim units run from a trim reference that sets their current across res_high_po,
@@ -41,7 +43,7 @@ whole converter still simulates the comparator's schematic, because the first dr
 misconverted in the adc run (doc/failures/layout.rst), so every adc, ladder and schematic comp
 figure below is from the schematic. DNL, INL and SNDR are the behavioural model's (doc/model.rst) on parameters from
 block simulations of the schematic at the same corner. The figures were made by the clean-clone
-CI run of commit f7f5db4 (`bash .ci/run` with an empty HOME, all three configurations at once,
+CI run of commit 8e1907a (`bash .ci/run` with an empty HOME, all three configurations at once,
 8 cores, 2026-12-25) at the shared setting `trtol=2 xtrtol=2`. Offsets are after trim. A row
 not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -54,27 +56,28 @@ not met, and every part not built yet, stands in signoff/pending with its reason
 | trim_step (own row) | 0.968 to 1.37 mV | 1.10 to 1.21 | 1.10 to 1.22 | 1.12 to 1.23 | comp bench, extracted |
 | trimref_startup (own row) | at most 10 us | 5.85 | 6.40 | 5.44 | trim reference bench, extracted |
 | trim_range_pos / neg | at least 15 mV | 16.7 / 16.9 | 16.8 / 17.0 | 17.2 / 17.2 | comp bench, schematic, least of 10 samples |
-| ladder_switch | at most 1 % | 0.61 % | 0.57 % | 0.78 % | ladder bench |
+| ladder_switch | at most 1 % | 0.70 % | 0.65 % | 0.89 % | ladder bench, R_S from the first segment's own current |
 | levels32_tt, levels32 | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench, samples 1 and 2 |
-| ripple16 | within 1 LSB | 1, 0 | 0, 0 | 1, 1 | adc bench |
+| ripple16 | within 1 LSB | 0, 1 | 0, 0 | 1, 1 | adc bench |
 | cal_cycles | at most 64 | 21.76, 21.76 | 21.76, 21.76 | 21.76, 21.76 | adc bench |
-| power | at most 1.1 mW | 0.414, 0.417 | 0.388, 0.392 | 0.451, 0.449 | adc bench, 1 MS/s, all supplies |
+| power | at most 1.1 mW | 0.414, 0.417 | 0.388, 0.392 | 0.452, 0.449 | adc bench, 1 MS/s, all supplies |
 | model_agreement | within 1 LSB | 0, 0 | 0, 0 | 0, 0 | adc bench: model against transistors on the 32 levels |
 | dnl | at most 0.5 LSB | 0.62, not met | 0.60, not met | 0.65, not met | model bench, worst of 40 mismatch seeds |
-| inl | at most 0.75 LSB | 0.46 | 0.47 | 0.59 | model bench, worst of 40 mismatch seeds |
-| sndr | at least 46 dB | 47.53 | 46.73 | 47.73 | model bench, 97 kHz at 1 MS/s, least of 40 seeds |
+| inl | at most 0.75 LSB | 0.46 | 0.46 | 0.59 | model bench, worst of 40 mismatch seeds |
+| sndr | at least 46 dB | 47.45 | 46.76 | 47.73 | model bench, 97 kHz at 1 MS/s, least of 40 seeds, with the T/H's lag |
 | seq_bench, seq_reset | no failure, no unknown output | 0, 0 | | | seq bench in Icarus, no analog corner |
 | flow_setup, flow_hold, flow_routed | at least 0 ns, 0 ns, no violation | 147.2 ns, 0.294 ns, 0 | | | stock OpenROAD flow on sky130hd, worst of its slow and fast corners |
 | levels32_2msps (stretch) | within 1 LSB | not run | not run | not run | `make fast`, outside CI (listed) |
-| th_track (own row) | at most 0.3 mV | 0.044 mV | 0.075 mV | 0.039 mV | th bench with the ladder and thirty comparators as loads |
+| th_track (own row) | at most 0.3 mV | 0.036 mV | 0.061 mV | 0.040 mV | th bench with the ladder and thirty comparators as loads |
+| th_distortion (own row) | at most 0.3 mV | 0.12 mV | 0.27 mV | 0.10 mV | th_sine bench: rms error beyond a fitted sine, 0.39 V at 97.6 kHz through 1 kOhm, same loads |
 | ladder_kick (own row) | at most 1 mV | 0.033 mV | 0.089 mV | 0.232 mV | ladder bench |
 
 The track-and-hold, ladder and comparator also carry rows of the project's own at the crossed
 corners where they once failed, in signoff/frontend.toml (SIGNOFF PASS in the same CI run):
-ladder_switch_crossed (0.65 % and 0.76 % at ss, 1.71 V, -20 C with typical and low passives),
+ladder_switch_crossed (0.74 % and 0.86 % at ss, 1.71 V, -20 C with typical and low passives),
 ladder_leak (0.034 uA at ff, 1.71 V, 85 C, at most 0.3), ladder_kick_crossed (0.32 mV),
-th_track_crossed (0.036 mV), the trim range at ss with low passives (at least 18.1 mV) and the
-trim step at ff with high passives (1.02 to 1.13 mV), all over 10 samples where sampled. The
+th_track_crossed (0.038 mV), the trim range at ss with low passives (at least 18.1 mV) and the
+trim step at ff with high passives (1.01 to 1.13 mV), all over 10 samples where sampled. The
 whole converter at ff, 1.71 V, 85 C and the block benches at the crossings are in
 doc/crossings.rst.
 
@@ -94,14 +97,18 @@ gates of the drawn comparator (LVS).
 | Run | Real time | Memory |
 |---|---|---|
 | comp bench, one sample, at 1 MHz throughout since commit d21c054 | about 75 to 120 s, by the load | 0.2 GB |
-| adc bench, locked run, one sample, six at once on 8 cores in the CI run of f7f5db4, against 30 minutes | 55.1 to 59.1 minutes, not met; 52.2 to 55.4 CPU-minutes; calibration 21 to 23, 32 levels 20 to 21, ripple 12.5 to 15.4 minutes | 1.86 GB peak resident (its run_peak_gb) |
+| adc bench, locked run, one sample, six at once on 8 cores in the CI run of 8e1907a, against 30 minutes | 66.4 to 72.5 minutes, not met; 58.0 to 63.8 CPU-minutes; calibration 29.9 to 32.2, 32 levels 23.2 to 24.1, ripple 11.4 to 16.2 minutes | 1.86 GB peak resident (its run_peak_gb) |
+| the same in the CI run of f7f5db4 | 55.1 to 59.1 minutes, not met; 52.2 to 55.4 CPU-minutes; calibration 21 to 23, 32 levels 20 to 21, ripple 12.5 to 15.4 minutes | 1.86 GB peak resident (its run_peak_gb) |
 | adc bench, locked run (76.7 us), one sample, six at once on 8 cores in the CI run of 4184806, against 30 minutes | 48.7 to 53.8 minutes, not met; 46.7 to 51.1 CPU-minutes (its run_cpu_minutes) | 1.83 GB peak resident (its run_peak_gb) |
 | the same in the CI run of b95c723, with the lvt-switch ladder | 51.7 to 56.0 minutes; 50.9 to 54.3 CPU-minutes | 1.81 GB |
 | the same in the CI run of e714d36, earlier the same day on another machine | 45.0 to 49.0 minutes | 1.8 GB resident, read with ps |
 | the same at tt, two at once (`signoff sim`, 2026-12-23, another machine of this kind) | 72.8 to 73.3 minutes | not measured |
+| th_sine bench, one corner, in the CI run of 8e1907a | 5.1 to 5.6 minutes (ngspice's elapsed time) | 0.98 GB (ngspice's program size) |
+| model bench, block simulations of one corner with the T/H on a sine (its printed block_minutes), in the CI run of 8e1907a | 5.8 to 7.3 minutes | as below |
 | model bench, block simulations of one corner (its printed block_minutes), in the CI run of b95c723 | 1.19 to 1.76 minutes (0.84 to 1.37 in the run of e714d36) | 0.94 GB peak resident for the front-end deck, from its exit status (`signoff sim signoff/adc.toml model --corner tt`, 2026-12-24) |
 | adc bench with the drawn comparator in all thirty positions, six at once (`signoff sim`, outside CI, two batches, doc/failures/layout.rst) | 77.4 to 84.7 minutes; three of the second batch's six ran past the bench's 85 minutes | 2.0 GB resident, read with ps |
 | `make setting-check` reference (calibration at xtrtol 1, reltol 1e-4) | 43 minutes | not measured |
+| CI, clean clone of 8e1907a, 8 cores, all three configurations with all four planted faults | 93.1 minutes real, 610 user CPU-minutes and 6 system (/usr/bin/time) | 18.5 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of f7f5db4, 8 cores, all three configurations with all four planted faults | 79.2 minutes real, 501 user CPU-minutes and 5 system (/usr/bin/time); at that cost two cores would need about 250 minutes | 18.0 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of 4184806, 8 cores, all three configurations with all four planted faults | 61.3 minutes real, 369 user CPU-minutes and 3 system (/usr/bin/time) | 17.6 GB of the machine in use at the most, read with `free` every 10 s |
 | CI, clean clone of b95c723, 8 cores, both configurations with all four planted faults | 64.6 minutes real, 383 user CPU-minutes and 3 system (/usr/bin/time) | 16.9 GB of the machine in use at the most, read with `free` every 10 s |
@@ -114,9 +121,13 @@ made with bypass=1, which froze slow settling by about 1 mV and was dropped
 row for row, so the decks took the same path, and the model's block simulations, which nothing
 changed, took 1.19 to 1.76 minutes against 0.84 to 1.37: the 17% longer CI of b95c723 points to
 the machine. The CI of 4184806 added the front-end configuration (the T/H bench with its loads
-and the ladder bench at the crossed corners) and still took 61.3 minutes and 369 CPU-minutes. At
-that cost CI does not fit two cores within 120 minutes, nor 60 minutes on 8 cores here; both are
-listed in signoff/pending (adc_run_time).
+and the ladder bench at the crossed corners) and still took 61.3 minutes and 369 CPU-minutes. The
+CI of 8e1907a added the T/H on a sine, as a bench at three corners and as a third block
+simulation of every model run, and took 93.1 minutes and 610 CPU-minutes. Its whole-converter
+runs took the same points and iterations as those of f7f5db4, but calibration took 30 to 32
+minutes against 21 to 23, which points to more simulations sharing the cores beside them. At that cost
+CI does not fit two cores within 120 minutes, nor 60 minutes on 8 cores here; both are listed
+in signoff/pending (adc_run_time).
 
 ## Layout of the repository
 
