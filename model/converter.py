@@ -232,8 +232,11 @@ class Converter:
 
         # hold: the switch's level-dependent lag behind a moving input, the pedestal on the cap, then
         # the charge the fine preamplifiers take when the string connects
-        vhold_coarse = coarse_seen - lag(coarse_seen) + np.interp(coarse_seen, front["levels_v"], front["pedestal_mv"]) * 1e-3
-        vhold = held - lag(held) + np.interp(held, front["levels_v"], front["pedestal_mv"]) * 1e-3
+        def pedestal(volts):
+            return np.interp(volts, front["levels_v"], front["pedestal_mv"]) * 1e-3
+
+        vhold_coarse = coarse_seen - lag(coarse_seen) + pedestal(coarse_seen)
+        vhold = held - lag(held) + pedestal(held)
         vhold_fine = vhold + np.interp(held, front["levels_v"], front["connection_mv"]) * 1e-3
 
         # coarse decision on the unloaded taps
