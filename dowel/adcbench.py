@@ -20,7 +20,6 @@ from model import params as model_params
 from model import spice as model_spice
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SAVED = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)", "v(cal_int)",
          "v(vhold)", "v(t8)", "v(f8)", "v(clk)",
          *(f"v(sel{k})" for k in range(16)), "i(vavdd)", "i(vdvdd)", "i(vrefh_src)", "i(vrefl_src)"]
@@ -226,7 +225,7 @@ def main():
     minutes = int(os.environ.get("ADC_BENCH_MINUTES", "100"))
     override = os.environ.get("ADC_BENCH_OPTIONS")
     tmax = os.environ.get("ADC_BENCH_TMAX", TMAX)
-    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    kit = model_spice.kit_cells()
     header = environment("HEADER")
     options = header_options(Path(header).read_text()) + " klu"
     if override:
